@@ -1,0 +1,89 @@
+"""Thick-oxide row template of the library, in database units of 1 nm."""
+
+DBU_UM = 0.001
+GRID = 5
+
+SITE_NAME = "HvSite"
+SITE_WIDTH = 480
+TRACK_PITCH_Y = 420
+TRACKS = 16
+HEIGHT = TRACKS * TRACK_PITCH_Y
+
+TRACK_PITCH_X = 480
+TRACK_OFFSET_X = 240
+
+RAIL_WIDTH = 480
+
+# NWell and pSD of row-well cells share one horizontal line so that
+# neighbours merge without notches
+WELL_LINE = 2800
+PSD_LINE = WELL_LINE
+
+# thick-oxide rules that fix the device regions of a cell that stands alone
+TGO_ACTIV_MARGIN = 270
+NWELL_PACTIV_MARGIN = 620
+NWELL_NACTIV_SPACE = 620
+NWELL_TIE_MARGIN = 620
+NWELL_PTAP_SPACE = 620
+CLOCK_WELL_INSET = 1800
+
+NMOS_BOTTOM = 350
+NMOS_TOP = WELL_LINE - NWELL_NACTIV_SPACE
+PMOS_BOTTOM = WELL_LINE + NWELL_PACTIV_MARGIN
+PMOS_TOP = HEIGHT - NWELL_PACTIV_MARGIN
+
+TRACK_P = 6
+TRACK_Q = 8
+CLOCK_TRACK_WIDTH = 200
+
+PIN_HEIGHT = 260
+VIA1_SIZE = 190
+VIA1_M1_ENCLOSURE = 10
+VIA1_M1_ENDCAP = 50
+LANDINGS_MIN = 2
+
+# LU.a and LU.b allow 20 um to a tie, so a tap every 36 um leaves margin
+TAP_PITCH_MAX = 36000
+
+
+def track_x(index):
+    return TRACK_OFFSET_X + index * TRACK_PITCH_X
+
+
+def track_y(index):
+    return index * TRACK_PITCH_Y
+
+
+def clock_track_y(name):
+    return track_y({"P": TRACK_P, "Q": TRACK_Q}[name])
+
+
+def cell_width(sites):
+    if sites < 1 or sites != int(sites):
+        raise ValueError(f"a cell spans a whole number of sites, not {sites}")
+    return int(sites) * SITE_WIDTH
+
+
+def on_grid(value):
+    return value % GRID == 0
+
+
+def snap_up(value):
+    return -(-value // GRID) * GRID
+
+
+def landings(x_low, x_high, y_low, y_high):
+    """Via1 positions on the vertical track grid that fit inside a Metal1 box."""
+    if y_high - y_low < VIA1_SIZE + 2 * VIA1_M1_ENCLOSURE:
+        return []
+    found = []
+    index = 0
+    while True:
+        x = track_x(index)
+        if x - VIA1_SIZE // 2 - VIA1_M1_ENDCAP > x_high:
+            break
+        if (x - VIA1_SIZE // 2 - VIA1_M1_ENDCAP >= x_low
+                and x + VIA1_SIZE // 2 + VIA1_M1_ENDCAP <= x_high):
+            found.append(x)
+        index += 1
+    return found

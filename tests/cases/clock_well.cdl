@@ -1,0 +1,53 @@
+* device sets for the NWell island of the clock-well placement
+
+.SUBCKT clock_fit PC VSS
+*.PININFO PC:B VSS:B
+Mp1 PC PC PC PC sg13_hv_pmos w=3.5u l=0.4u ng=2 m=1
+Mn1 PC PC VSS VSS sg13_hv_nmos w=0.96u l=0.45u ng=1 m=1
+.ENDS
+
+.SUBCKT clock_over PC VSS
+*.PININFO PC:B VSS:B
+Mp1 PC PC PC PC sg13_hv_pmos w=3.5u l=0.4u ng=2 m=1
+Mn1 PC PC VSS VSS sg13_hv_nmos w=0.97u l=0.45u ng=1 m=1
+.ENDS
+
+.SUBCKT clock_tall_first PC VSS
+*.PININFO PC:B VSS:B
+Mp1 PC PC PC PC sg13_hv_pmos w=1.75u l=0.4u ng=1 m=1
+Mp2 PC PC PC PC sg13_hv_pmos w=1.5u l=0.4u ng=1 m=1
+Mn1 PC PC VSS VSS sg13_hv_nmos w=0.96u l=0.45u ng=1 m=1
+Mn2 PC PC VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+.ENDS
+
+.SUBCKT clock_tall_last PC VSS
+*.PININFO PC:B VSS:B
+Mp1 PC PC PC PC sg13_hv_pmos w=1.5u l=0.4u ng=1 m=1
+Mp2 PC PC PC PC sg13_hv_pmos w=1.75u l=0.4u ng=1 m=1
+Mn1 PC PC VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+Mn2 PC PC VSS VSS sg13_hv_nmos w=0.96u l=0.45u ng=1 m=1
+.ENDS
+
+.SUBCKT clock_over_first PC VSS
+*.PININFO PC:B VSS:B
+Mp1 PC PC PC PC sg13_hv_pmos w=1.75u l=0.4u ng=1 m=1
+Mn1 PC PC VSS VSS sg13_hv_nmos w=0.97u l=0.45u ng=1 m=1
+Mn2 PC PC VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+.ENDS
+
+.SUBCKT clock_over_last PC VSS
+*.PININFO PC:B VSS:B
+Mp1 PC PC PC PC sg13_hv_pmos w=1.75u l=0.4u ng=1 m=1
+Mn1 PC PC VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+Mn2 PC PC VSS VSS sg13_hv_nmos w=0.97u l=0.45u ng=1 m=1
+.ENDS
+
+.SUBCKT clock_no_nmos PC
+*.PININFO PC:B
+Mp1 PC PC PC PC sg13_hv_pmos w=1.75u l=0.4u ng=1 m=1
+.ENDS
+
+.SUBCKT clock_no_pmos PC VSS
+*.PININFO PC:B VSS:B
+Mn1 PC PC VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+.ENDS

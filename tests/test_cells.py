@@ -1,0 +1,128 @@
+from dataclasses import replace
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from andorcheck import cdl, cells, lef, magic, template
+from andorcheck.build import build_cell
+from andorcheck.cdl import CdlError
+from andorcheck.draw import Device, LayoutError
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "tests" / "cases" / "hv_inv_sizes.cdl"
+
+
+def generate(path, run_dir):
+    """Every device of every subcircuit in one Magic run, named apart by subcircuit."""
+    subckts = cdl.parse(Path(path).read_text())
+    specs = [replace(spec, name=f"{name}_{spec.name}") for name, subckt in subckts.items()
+             for spec in subckt.devices]
+    paths = magic.generate(specs, str(run_dir))
+    return {name: (subckt, {spec.name: Device(spec, paths[f"{name}_{spec.name}"])
+                            for spec in subckt.devices})
+            for name, subckt in subckts.items()}
+
+
+@pytest.fixture(scope="module")
+def inverters(tmp_path_factory):
+    found = generate(ROOT / "cells" / "hv_inv.cdl", tmp_path_factory.mktemp("committed"))
+    found.update(generate(SIZES, tmp_path_factory.mktemp("sizes")))
+    return found
+
+
+def draw(inverters, name):
+    subckt, devices = inverters[name]
+    return cells.hv_inv(subckt, devices)
+
+
+def box_tuple(box):
+    return (box.left, box.bottom, box.right, box.top)
+
+
+def test_inverter_outline(inverters):
+    canvas = draw(inverters, "hv_inv")
+    assert canvas.region("prBoundary").bbox() == db.Box(0, 0, 2400, template.HEIGHT)
+    assert canvas.region("NWell").merged().bbox() == db.Box(0, template.WELL_LINE, 2400, template.HEIGHT)
+
+
+@pytest.mark.parametrize("name", ["hv_inv", "hv_inv_wide_pmos_gate"])
+def test_output_clears_both_gate_pads(inverters, name):
+    subckt, devices = inverters[name]
+    canvas = cells.hv_inv(subckt, devices)
+    _, pins, _ = lef.abstract(canvas, subckt.directions)
+    gate = pins["A"][0][1]
+    output = pins["Y"][0][1]
+    assert gate.separation_check(output, cells.M1_SPACE).is_empty()
+    assert not gate.separation_check(output, cells.M1_SPACE + 1).is_empty()
+
+
+def test_cases_cover_both_pad_orders(inverters):
+    pads = {}
+    for name in ("hv_inv", "hv_inv_wide_pmos_gate"):
+        subckt, devices = inverters[name]
+        nmos, pmos = devices["MN0"], devices["MP0"]
+        low = template.snap_up((2400 - nmos.width) // 2) + nmos.gate_metal[0].right
+        high = template.snap_up((2400 - pmos.width) // 2) + pmos.gate_metal[0].right
+        pads[name] = (low, high)
+    assert pads["hv_inv"][0] > pads["hv_inv"][1]
+    assert pads["hv_inv_wide_pmos_gate"][0] < pads["hv_inv_wide_pmos_gate"][1]
+
+
+def test_pmos_past_side_margin(inverters):
+    with pytest.raises(LayoutError, match="closer than 620 nm to a side"):
+        draw(inverters, "hv_inv_long_pmos")
+
+
+def test_pmos_just_fits(inverters):
+    canvas = draw(inverters, "hv_inv_pmos_fit")
+    pmos = canvas.region("Activ") & canvas.region("NWell")
+    assert box_tuple(pmos.bbox())[1:4:2] == (template.PMOS_BOTTOM, template.PMOS_TOP)
+
+
+def test_pmos_too_wide(inverters):
+    with pytest.raises(LayoutError):
+        draw(inverters, "hv_inv_pmos_over")
+
+
+def test_nmos_just_fits(inverters):
+    canvas = draw(inverters, "hv_inv_nmos_fit")
+    nmos = canvas.region("Activ") - canvas.region("NWell")
+    assert box_tuple(nmos.bbox())[1:4:2] == (template.NMOS_BOTTOM, template.NMOS_TOP)
+
+
+def test_nmos_too_wide(inverters):
+    with pytest.raises(LayoutError):
+        draw(inverters, "hv_inv_nmos_over")
+
+
+def test_inverter_without_pmos(inverters):
+    subckt, devices = inverters["hv_inv"]
+    short = replace(subckt, devices=[spec for spec in subckt.devices if spec.kind == "nmos"])
+    with pytest.raises(CdlError):
+        cells.hv_inv(short, devices)
+
+
+def test_tap(tmp_path):
+    canvas, _, _ = build_cell("hv_tap", root=str(ROOT), out=str(tmp_path))
+    assert canvas.region("prBoundary").bbox() == db.Box(0, 0, 1920, template.HEIGHT)
+    ties = sorted(box_tuple(polygon.bbox()) for polygon in canvas.region("Activ").merged().each())
+    assert ties == [(620, 350, 1300, 1050), (620, 5000, 1300, 6100)]
+    assert canvas.region("Cont").count() == 6 + 4
+    assert not (tmp_path / "magic" / "hv_tap").exists()
+
+
+def test_tap_substrate_tie_against_well(monkeypatch):
+    subckt = cdl.read(ROOT / "cells" / "hv_tap.cdl", "hv_tap")
+    monkeypatch.setattr(template, "NWELL_PTAP_SPACE", 2800 - 1050)
+    cells.hv_tap(subckt, {})
+    monkeypatch.setattr(template, "NWELL_PTAP_SPACE", 2800 - 1045)
+    with pytest.raises(LayoutError):
+        cells.hv_tap(subckt, {})
+
+
+def test_tap_with_a_device():
+    subckt = cdl.parse(".SUBCKT hv_tap VDD VSS\n*.PININFO VDD:B VSS:B\n"
+                       "MN0 VSS VSS VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ENDS\n")["hv_tap"]
+    with pytest.raises(LayoutError):
+        cells.hv_tap(subckt, {})

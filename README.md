@@ -1,0 +1,50 @@
+# andorcheck
+
+andorcheck is a set of KLayout DRC, LVS and QA decks with Python drivers for power-clocked
+(partial energy-recovery) cells on the 3.3 V thick-oxide devices of IHP SG13G2, together with
+the thick-oxide cell library on which the decks are proved. The decks look for what the kit's
+own DRC and LVS cannot see in such cells: a power clock that reaches a supply rail or leaves its
+track, a recovery path that does not pay for itself, and a pin that the router cannot reach.
+
+Every cell is generated from source. Python reads the cell's CDL in `cells/`, has Magic's
+generators draw each `sg13_hv_nmos` and `sg13_hv_pmos` in batch, places and wires them with
+`klayout.db` in the row template of `andorcheck/template.py`, and writes the GDS to `build/gds/`
+and the LEF abstract to `build/lef/`. The committed abstracts in `lef/` must equal the rebuilt
+ones.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds every cell of the library (GDS and LEF under `build/`) |
+| `make test` | builds, runs the tests, reruns the template study and runs `signoff run signoff/andorcheck.toml` |
+| `make study` | places the device sets of the central cells in the template and runs the kit's DRC on them |
+| `make views` | copies the rebuilt LEF abstracts over the committed ones in `lef/` |
+
+CI runs `.ci/run`, which installs what it needs, calls `make test`, and prints `signoff/pending`
+and `tests/known_misses`.
+
+## Requirements
+
+| tool | use |
+|---|---|
+| KLayout 0.30 with its Python module (`$PYTHON_EXE`) | layout generation, the kit's DRC |
+| Magic 8.3 | device generation, extraction inside `signoff` |
+| Netgen | LVS inside `signoff` |
+| ngspice 45 | simulation with the kit's `.spiceinit`; every call sets `PDK=ihp-sg13g2` |
+| OpenROAD | the routed block |
+| IHP SG13G2 under `$PDK_ROOT` | devices, rules and models |
+| pytest 8.3 | the tests, installed from PyPI by `.ci/run` |
+| `signoff` | the project's sign-off |
+
+`signoff` is the project's sign-off tool. Only a run whose last line reads `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its
+reason, and that list also names every cell, deck, study and fault that is not built yet.
+
+## Documents
+
+| document | content |
+|---|---|
+| `doc/template.rst` | the row template and the study that fixed its height |
+| `doc/design_review.rst` | the review of the plan, with the test or run that covers each finding |
+| `doc/ci.rst` | measured time of each CI step and the number of tool runs |
