@@ -52,14 +52,14 @@ def row_well(subckt, devices):
     needed = max(sum(d.width for d in group) + DEVICE_GAP * (len(group) - 1) for group in (nmos, pmos))
     sites = -(-(needed + 2 * low) // template.SITE_WIDTH)
     width = template.cell_width(sites)
-    canvas = Canvas(subckt.name)
-    canvas.frame(width)
-    canvas.row_well(width)
-    _, right = _row(canvas, nmos, low, lambda d: template.NMOS_BOTTOM)
     if any(d.height > template.NMOS_TOP - template.NMOS_BOTTOM for d in nmos):
         raise LayoutError(f"{subckt.name}: an NMOS is too wide for the row")
     if any(d.height > template.PMOS_TOP - template.PMOS_BOTTOM for d in pmos):
         raise LayoutError(f"{subckt.name}: a PMOS is too wide for the row")
+    canvas = Canvas(subckt.name)
+    canvas.frame(width)
+    canvas.row_well(width)
+    _row(canvas, nmos, low, lambda d: template.NMOS_BOTTOM)
     _row(canvas, pmos, low, lambda d: template.PMOS_TOP - d.height)
     return canvas
 

@@ -1,0 +1,65 @@
+CI budget
+=========
+
+``.ci/run`` installs pytest, checks that Magic, KLayout, ``signoff`` and the kit are present,
+and calls ``make test``. That builds every cell, runs the tests, reruns the template study and
+runs ``signoff run signoff/andorcheck.toml`` whole. It then prints ``signoff/pending`` and
+``tests/known_misses``. The budget for a landing is 60 minutes on 2 cores, planned to 45.
+
+Measured steps
+--------------
+
+The times below were measured on 2026-12-20 on a clean clone with an empty HOME, on a machine
+of 8 cores, once with every step held to two cores by ``taskset -c 0,1`` and once on all eight.
+Tool runs were counted by wrappers on PATH that log each start. Runs that ``signoff`` makes by
+another path are not counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - 2 cores
+     - 8 cores
+     - Magic runs
+     - ngspice runs
+     - KLayout runs
+   * - install (pytest already cached)
+     - 1 s
+     - 1 s
+     - 0
+     - 0
+     - 0
+   * - ``make library`` (hv_inv, hv_tap)
+     - 0.5 s
+     - 0.5 s
+     - 1
+     - 0
+     - 0
+   * - pytest (172 tests)
+     - 5.7 s
+     - 6.0 s
+     - 11
+     - 0
+     - 0
+   * - ``make study`` (three placements, kit DRC)
+     - 37 s
+     - 38 s
+     - 3
+     - 0
+     - 9
+   * - ``signoff run``
+     - 15 s
+     - 7 s
+     - 2
+     - 2
+     - 6
+   * - whole ``.ci/run``
+     - 57 s
+     -
+     -
+     -
+     -
+
+The whole run on two cores took 57 s, against the plan's 45 minutes. The study is the longest
+step, because the kit's DRC runs once per placement on one core. The characteriser, the block
+and the benches are not built yet, so none of their cost is in these figures.
