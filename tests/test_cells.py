@@ -4,24 +4,14 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from andorcheck import cdl, cells, lef, magic, template
+from andorcheck import cdl, cells, lef, template
 from andorcheck.build import build_cell
 from andorcheck.cdl import CdlError
-from andorcheck.draw import Device, LayoutError
+from andorcheck.draw import LayoutError
+from support import generate
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "tests" / "cases" / "hv_inv_sizes.cdl"
-
-
-def generate(path, run_dir):
-    """Every device of every subcircuit in one Magic run, named apart by subcircuit."""
-    subckts = cdl.parse(Path(path).read_text())
-    specs = [replace(spec, name=f"{name}_{spec.name}") for name, subckt in subckts.items()
-             for spec in subckt.devices]
-    paths = magic.generate(specs, str(run_dir))
-    return {name: (subckt, {spec.name: Device(spec, paths[f"{name}_{spec.name}"])
-                            for spec in subckt.devices})
-            for name, subckt in subckts.items()}
 
 
 @pytest.fixture(scope="module")

@@ -1,5 +1,4 @@
 import os
-from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
@@ -8,6 +7,7 @@ import pytest
 
 from andorcheck import cdl, magic, study, template
 from andorcheck.draw import Canvas, Device, LayoutError
+from support import generate
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -24,17 +24,6 @@ if "FAKE_STATED" in os.environ:
     print("Number of DRC errors for maximum rule set: " + os.environ["FAKE_STATED"])
 sys.exit(int(os.environ.get("FAKE_EXIT", "0")))
 """
-
-
-def generate(path, run_dir):
-    """Every device of every subcircuit in one Magic run, named apart by subcircuit."""
-    subckts = cdl.parse(Path(path).read_text())
-    specs = [replace(spec, name=f"{name}_{spec.name}") for name, subckt in subckts.items()
-             for spec in subckt.devices]
-    paths = magic.generate(specs, str(run_dir))
-    return {name: (subckt, {spec.name: Device(spec, paths[f"{name}_{spec.name}"])
-                            for spec in subckt.devices})
-            for name, subckt in subckts.items()}
 
 
 @pytest.fixture(scope="module")
