@@ -35,9 +35,9 @@ another path are not counted.
      - 1
      - 0
      - 0
-   * - pytest (172 tests)
-     - 5.7 s
-     - 6.0 s
+   * - pytest (174 tests)
+     - 5.4 s
+     - 5.4 s
      - 11
      - 0
      - 0

@@ -116,3 +116,26 @@ def test_tap_with_a_device():
                        "MN0 VSS VSS VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ENDS\n")["hv_tap"]
     with pytest.raises(LayoutError):
         cells.hv_tap(subckt, {})
+
+
+def _net_metal(canvas, name):
+    metal = canvas.region("Metal1").merged()
+    for text in canvas.cell.shapes(canvas.layer("Metal1.text")).each():
+        if text.text_string == name:
+            point = text.text_pos
+            return metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
+    raise AssertionError(f"no label {name}")
+
+
+@pytest.mark.parametrize("rail, inside, outside", [("VDD", "NWell", "pSD"), ("VSS", "pSD", "NWell")])
+def test_tap_ties_reach_their_rails(tmp_path, rail, inside, outside):
+    # signoff leaves a tap's own well ties unjudged until the routed block exists
+    canvas, _, _ = build_cell("hv_tap", root=str(ROOT), out=str(tmp_path))
+    activ = canvas.region("Activ").merged()
+    tie = activ & canvas.region(inside)
+    assert tie.count() == 1 and (tie & canvas.region(outside)).is_empty()
+    contacts = canvas.region("Cont").interacting(tie)
+    assert contacts.count() >= 4
+    assert (contacts - _net_metal(canvas, rail)).is_empty()
+    other = "VSS" if rail == "VDD" else "VDD"
+    assert (contacts & _net_metal(canvas, other)).is_empty()
