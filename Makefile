@@ -6,24 +6,30 @@ export PDK := ihp-sg13g2
 CELLS := hv_inv hv_tap
 CONFIG := signoff/andorcheck.toml
 
-.PHONY: all library views study signoff test clean
+.PHONY: all library characterise views study signoff test clean
 
-all: library
+all: characterise
 
 library:
 	$(PYTHON) -m andorcheck.build $(CELLS)
 
-# copy rebuilt abstracts over the committed ones after a layout change
-views: library
+characterise: library
+	signoff extract $(CONFIG) $(CELLS)
+	$(PYTHON) -m andorcheck.characterise $(CELLS)
+
+# copy rebuilt abstracts, Liberty and Verilog over the committed ones after a change
+views: characterise
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v cells/
 
 study:
 	$(PYTHON) -m andorcheck.study
 
-signoff: library
+signoff: characterise
 	signoff run $(CONFIG)
 
-test: library
+test: characterise
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) study
 	signoff run $(CONFIG)

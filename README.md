@@ -9,17 +9,20 @@ track, a recovery path that does not pay for itself, and a pin that the router c
 Every cell is generated from source. Python reads the cell's CDL in `cells/`, has Magic's
 generators draw each `sg13_hv_nmos` and `sg13_hv_pmos` in batch, places and wires them with
 `klayout.db` in the row template of `andorcheck/template.py`, and writes the GDS to `build/gds/`
-and the LEF abstract to `build/lef/`. The committed abstracts in `lef/` must equal the rebuilt
-ones.
+and the LEF abstract to `build/lef/`. `signoff extract` writes each cell's extracted netlist,
+and `andorcheck.characterise` runs ngspice on it at both signed-off corners and writes the
+Liberty files and the Verilog delays. The committed abstracts in `lef/` and Liberty files in
+`lib/` must equal the rebuilt ones.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | builds every cell of the library (GDS and LEF under `build/`) |
-| `make test` | builds, runs the tests, reruns the template study and runs `signoff run signoff/andorcheck.toml` |
+| `make` | builds and characterises every cell of the library (GDS, LEF, Liberty and Verilog under `build/`) |
+| `make characterise` | extracts the cells and characterises them, with the count of ngspice runs |
+| `make test` | builds, characterises, runs the tests, reruns the template study and runs `signoff run signoff/andorcheck.toml` |
 | `make study` | places the device sets of the central cells in the template and runs the kit's DRC on them |
-| `make views` | copies the rebuilt LEF abstracts over the committed ones in `lef/` |
+| `make views` | copies the rebuilt LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and `cells/` |
 
 CI runs `.ci/run`, which installs what it needs, calls `make test`, and prints `signoff/pending`
 and `tests/known_misses`.
@@ -46,5 +49,6 @@ reason, and that list also names every cell, deck, study and fault that is not b
 | document | content |
 |---|---|
 | `doc/template.rst` | the row template and the study that fixed its height |
+| `doc/cells.rst` | the cells, how they are characterised, and `hv_inv` beside the kit's inverter |
 | `doc/design_review.rst` | the review of the plan, with the test or run that covers each finding |
 | `doc/ci.rst` | measured time of each CI step and the number of tool runs |
