@@ -37,6 +37,10 @@ SEED = 1
 SUPPLIES = ("VDD", "VSS")
 
 
+def cores():
+    return len(os.sched_getaffinity(0))
+
+
 class CharacteriseError(RuntimeError):
     pass
 
@@ -439,7 +443,8 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--root", default=".", help="project folder holding cells/")
     parser.add_argument("--out", default="build")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=cores(),
+                        help="parallel ngspice runs (default: the cores this process may use)")
     args = parser.parse_args(argv)
     root, out = Path(args.root), Path(args.out)
     found = corners()

@@ -196,7 +196,7 @@ def _case_deck(name, tmp_path):
 def hv_inv(tmp_path_factory):
     assert NETLIST.exists(), "run make characterise first: build/extracted/hv_inv.spice is missing"
     out = tmp_path_factory.mktemp("characterise")
-    characteriser = char.Characteriser(out, os.cpu_count() or 1, **SMALL_GRID)
+    characteriser = char.Characteriser(out, char.cores(), **SMALL_GRID)
     result = characteriser.cell("hv_inv", TT, NETLIST, ROOT / "lef" / "hv_inv.lef", ["A"],
                                 {"Y": "!A"})
     return result, characteriser.runs
@@ -264,7 +264,7 @@ def aoi21(tmp_path_factory):
     out = tmp_path_factory.mktemp("aoi21")
     lef = out / "case_aoi21.lef"
     lef.write_text("MACRO case_aoi21\n  SIZE 3.36 BY 6.72 ;\nEND case_aoi21\n")
-    characteriser = char.Characteriser(out, os.cpu_count() or 1, **SMALL_GRID)
+    characteriser = char.Characteriser(out, char.cores(), **SMALL_GRID)
     return characteriser.cell("case_aoi21", TT, CASES / "case_aoi21.spice", lef,
                               ["A1", "A2", "B1"], {"Y": "!((A1&A2)|B1)"})
 
