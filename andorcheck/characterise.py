@@ -83,12 +83,15 @@ def check_indices(transitions, loads):
 
 # netlist
 
-def subckt_ports(netlist, cell):
+def _read(path):
     try:
-        text = Path(netlist).read_text()
+        return Path(path).read_text()
     except OSError as error:
-        raise CharacteriseError(f"cannot read {netlist}: {error}") from error
-    joined = re.sub(r"\n\+", " ", text)
+        raise CharacteriseError(f"cannot read {path}: {error}") from error
+
+
+def subckt_ports(netlist, cell):
+    joined = re.sub(r"\n\+", " ", _read(netlist))
     for line in joined.splitlines():
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
@@ -97,12 +100,8 @@ def subckt_ports(netlist, cell):
 
 
 def lef_area(lef, cell):
-    try:
-        text = Path(lef).read_text()
-    except OSError as error:
-        raise CharacteriseError(f"cannot read {lef}: {error}") from error
     match = re.search(rf"MACRO {re.escape(cell)}\b.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;",
-                      text, re.S)
+                      _read(lef), re.S)
     if not match:
         raise CharacteriseError(f"{lef} gives no SIZE for {cell}")
     return float(match.group(1)) * float(match.group(2))
@@ -239,11 +238,7 @@ def parse_measures(text, names):
 
 def spiceinit():
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    try:
-        text = kit.read_text()
-    except OSError as error:
-        raise CharacteriseError(f"cannot read the kit's .spiceinit: {error}") from error
-    return text + "\nset num_threads=1\n"
+    return _read(kit) + "\nset num_threads=1\n"
 
 
 def run(deck, folder, names, init):

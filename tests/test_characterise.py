@@ -163,19 +163,15 @@ def test_run_without_measure(tmp_path):
         char.run(deck, tmp_path / "run", ("delay_rise",), char.spiceinit())
 
 
-def test_netlist_without_cell(tmp_path):
-    path = tmp_path / "other.spice"
-    path.write_text(".subckt hv_buf A X VDD VSS\n.ends\n")
-    characteriser = char.Characteriser(tmp_path / "out", 2, **SMALL_GRID)
-    with pytest.raises(CharacteriseError, match="no subcircuit hv_inv"):
-        characteriser.cell("hv_inv", TT, path, ROOT / "lef" / "hv_inv.lef", ["A"], {"Y": "!A"})
-
-
-def test_netlist_without_port(tmp_path):
+@pytest.mark.parametrize("text, message", [
+    (".subckt hv_buf A X VDD VSS\n.ends\n", "no subcircuit hv_inv"),
+    (".subckt hv_inv A Y VDD\n.ends\n", "no port VSS"),
+])
+def test_netlist_refused(tmp_path, text, message):
     path = tmp_path / "hv_inv.spice"
-    path.write_text(".subckt hv_inv A Y VDD\n.ends\n")
+    path.write_text(text)
     characteriser = char.Characteriser(tmp_path / "out", 2, **SMALL_GRID)
-    with pytest.raises(CharacteriseError, match="no port VSS"):
+    with pytest.raises(CharacteriseError, match=message):
         characteriser.cell("hv_inv", TT, path, ROOT / "lef" / "hv_inv.lef", ["A"], {"Y": "!A"})
 
 
