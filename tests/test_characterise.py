@@ -218,11 +218,17 @@ def test_leakage_second_simulation(hv_inv, tmp_path):
 
 def test_capacitance_hand_calculation(hv_inv):
     result, _ = hv_inv
-    # gate area times the inversion capacitance of the architecture's device table, plus the
-    # extracted wiring of A, with the A to Y coupling counted twice for the opposite swing
+    # gate area times the inversion capacitance given in the andorcheck architecture (process
+    # and operating points), plus the extracted wiring of A, with the A to Y coupling counted
+    # twice for the opposite swing
     nmos = 1.0 * 0.45 * 5.6
     pmos = 2.0 * 0.4 * 4.7
-    wiring = 0.0675 + 0.20524 + 0.07016 + 0.30124 + 2 * 0.39373
+    wiring = 0.0
+    for line in NETLIST.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("Cw") and "A" in words[1:3]:
+            wiring += float(words[3]) * 1e15 * (2 if "Y" in words[1:3] else 1)
+    assert wiring > 0
     hand = nmos + pmos + wiring
     for edge in ("rise", "fall"):
         measured = result["capacitance_ff"]["A"][edge]
