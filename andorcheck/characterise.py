@@ -471,7 +471,7 @@ def main(argv=None):
                                              "build/extracted/*.spice"))
         print(f"wrote {path}")
     (out / "verilog").mkdir(parents=True, exist_ok=True)
-    source = f"lib/{liberty.library_name(liberty.SPECIFY_CORNER)}.lib"
+    source = f"andorcheck/logic.py and lib/{liberty.library_name(liberty.SPECIFY_CORNER)}.lib"
     for result in by_corner[liberty.SPECIFY_CORNER]:
         path = out / "verilog" / f"{result['cell']}.v"
         path.write_text(liberty.verilog_text(result, result["ports"], source))
