@@ -1,6 +1,7 @@
 """Characterises the static cells on their extracted netlists with ngspice."""
 
 import argparse
+import itertools
 import json
 import os
 import re
@@ -335,7 +336,8 @@ class Characteriser:
                   "loads_ff": list(self.loads), "arcs": [], "leakage": [], "capacitance_ff": {}}
 
         # leakage
-        states = [tuple(zip(inputs, bits)) for bits in _vectors(len(inputs))]
+        states = [tuple(zip(inputs, bits))
+                  for bits in itertools.product((0, 1), repeat=len(inputs))]
         tasks = [(leakage_deck(cell, ports, corner, netlist, state),
                   folder / ("leakage_" + ("_".join(f"{n}{v}" for n, v in state) or "none")),
                   ("leakage",)) for state in states]
@@ -419,11 +421,6 @@ class Characteriser:
                 fall = measured["charge_pin_2"] / vdd * 1e15
                 capacitance.setdefault(arc.pin, []).append((rise, fall))
         return tables
-
-
-def _vectors(count):
-    return [tuple((index >> bit) & 1 for bit in reversed(range(count)))
-            for index in range(2 ** count)]
 
 
 def _mean_table(tables):

@@ -76,8 +76,9 @@ and the ``specify`` blocks of ``cells/*.v``.
    * - Verilog delays
      - the ``cell_rise`` and ``cell_fall`` entries of tt_3p30V_25C at 1 ns and 20 fF
 
-No table point was added to the 5-by-5 grid. ``signoff run`` compares each arc of ``hv_inv``
-at one grid point and at three bends per edge, and every one lies within its bound.
+No table point was added to the 5-by-5 grid. In the ``signoff run`` of ``.ci/run`` on a clean
+clone of commit 4644a3e, the arcs check compared each edge of ``hv_inv`` at one grid point and
+at three bends, at both corners, and every one lay within its bound.
 
 Comparison with the kit
 -----------------------
@@ -124,8 +125,8 @@ taken at a 1 ns input transition and a 20 fF load. Energy is ``rise_power`` plus
      - 119.6
      - 6.637
 
-The ``hv_inv`` figures come from the run of ``make characterise`` that wrote the committed
-``lib/`` files. The delays and energy are grid points of its tables, made by the runs
+The ``hv_inv`` figures come from the run of ``make characterise`` at commit ade75e0 that wrote
+the committed ``lib/`` files. The rebuild of commit 4644a3e wrote them again unchanged. The delays and energy are grid points of its tables, made by the runs
 ``build/characterise/CORNER/hv_inv/A_Y__1ns_20fF``, the capacitance by ``A_Y__1ns_5fF`` and
 the leakage by ``leakage_A0`` and ``leakage_A1``. The kit's figures are read from its typical
 Liberty, ``sg13g2_stdcell_typ_1p20V_25C``, and interpolated between its table points (1 ns

@@ -1,4 +1,4 @@
-* and-or-invert test circuit on the kit's thick-oxide devices, written by hand
+* and-or-invert test circuit on the kit's thick-oxide devices, a schematic netlist with no layout behind it
 .subckt case_aoi21 A1 A2 B1 Y VDD VSS
 XPA1 p A1 VDD VDD sg13_hv_pmos w=2u l=0.4u
 XPA2 p A2 VDD VDD sg13_hv_pmos w=2u l=0.4u
