@@ -3,15 +3,18 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-CELLS := hv_inv hv_tap
+CELLS := hv_inv hv_tap hv_fill
 CONFIG := signoff/andorcheck.toml
 
-.PHONY: all library characterise views study signoff test clean
+.PHONY: all library rowcheck characterise views study signoff test clean
 
-all: characterise
+all: rowcheck characterise
 
 library:
 	$(PYTHON) -m andorcheck.build $(CELLS)
+
+rowcheck: library
+	$(PYTHON) -m andorcheck.rowcheck $(CELLS:%=build/gds/%.gds)
 
 characterise: library
 	signoff extract $(CONFIG) $(CELLS)
@@ -29,7 +32,7 @@ study:
 signoff: characterise
 	signoff run $(CONFIG)
 
-test: characterise
+test: rowcheck characterise
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) study
 	signoff run $(CONFIG)

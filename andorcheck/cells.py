@@ -3,17 +3,15 @@
 from . import template
 from .draw import Canvas, LayoutError
 
-M1_SPACE = 180
-M1_WIRE = 200
+M1_SPACE = template.M1_SPACE
+M1_WIDTH_MIN = 160
 
-
-def _centre(box):
-    return (box.left + box.right) // 2
-
-
-def _column(canvas, x_centre, y1, y2, width=M1_WIRE):
-    half = width // 2
-    return canvas.box("Metal1", x_centre - half, y1, x_centre + half, y2)
+INV_SITES = 3
+INV_GATE_TRACK = 4
+INV_OUTPUT_TRACK = 2
+TAP_SITES = 2
+TAP_NTIE_PSD_SPACE = 50
+FILL_SITES = 1
 
 
 def _pin_bar(canvas, name, x1, x2, track):
@@ -22,31 +20,45 @@ def _pin_bar(canvas, name, x1, x2, track):
     canvas.pin("Metal1", name, x1, y - half, x2, y + half)
 
 
+def _reach():
+    return template.VIA1_SIZE // 2 + template.VIA1_M1_ENDCAP
+
+
 def _track_span(first, last):
     """Metal1 extent that lands Via1 on vertical tracks first to last."""
-    reach = template.VIA1_SIZE // 2 + template.VIA1_M1_ENDCAP
-    return template.track_x(first) - reach, template.track_x(last) + reach
+    return template.track_x(first) - _reach(), template.track_x(last) + _reach()
 
 
-def hv_inv(subckt, devices):
-    width = template.cell_width(5)
+def _row_well_cell(subckt, sites):
+    width = template.cell_width(sites)
     canvas = Canvas(subckt.name)
     canvas.frame(width)
     canvas.row_well(width)
+    return canvas, width
 
+
+def hv_inv(subckt, devices):
+    canvas, width = _row_well_cell(subckt, INV_SITES)
     nmos = devices[subckt.device("MN0").name]
     pmos = devices[subckt.device("MP0").name]
-    for device in (nmos, pmos):
-        if device.height > template.PMOS_TOP - template.PMOS_BOTTOM:
-            raise LayoutError(f"{subckt.name}: {device.spec.name} is too wide for the template")
-    low = nmos.place(canvas, template.snap_up((width - nmos.width) // 2), template.NMOS_BOTTOM)
-    high = pmos.place(canvas, template.snap_up((width - pmos.width) // 2),
-                      template.PMOS_TOP - pmos.height)
-    if low.activ.top > template.NMOS_TOP:
-        raise LayoutError(f"{subckt.name}: NMOS reaches into the well margin")
-    margin = template.NWELL_PACTIV_MARGIN
+    if nmos.height > template.NMOS_TOP - template.NMOS_BOTTOM:
+        raise LayoutError(f"{subckt.name}: {nmos.spec.name} is too wide for the NMOS region")
+    if pmos.height > template.PMOS_TOP - template.PMOS_BOTTOM:
+        raise LayoutError(f"{subckt.name}: {pmos.spec.name} is too wide for the PMOS region")
+
+    # the NMOS sits as far left as the output bar allows, so that Y lands on tracks 1 and 2
+    y_left, y_right = _track_span(1, 2)
+    nmos_x = y_left - M1_SPACE - nmos.strips[0].right
+    if nmos_x < 0 or nmos_x % template.GRID:
+        raise LayoutError(f"{subckt.name}: NMOS source strip leaves no room for the output bar")
+    low = nmos.place(canvas, nmos_x, template.NMOS_BOTTOM)
+    high = pmos.place(canvas, template.snap_up((width - pmos.width) // 2), template.PMOS_BOTTOM)
+    margin = template.NWELL_PACTIV_MARGIN - template.SIDE_OVERHANG
     if high.activ.left < margin or high.activ.right > width - margin:
-        raise LayoutError(f"{subckt.name}: PMOS closer than {margin} nm to a side")
+        raise LayoutError(f"{subckt.name}: PMOS closer than {margin} nm to a side, "
+                          f"its NWell would run past the template's overhang")
+    if low.activ.right > width:
+        raise LayoutError(f"{subckt.name}: NMOS runs past the right edge")
 
     # supplies
     source = low.strips[0]
@@ -56,49 +68,66 @@ def hv_inv(subckt, devices):
 
     # input
     gate_low, gate_high = low.gate_metal[0], high.gate_metal[0]
-    gate_x = template.snap_up(_centre(gate_low))
-    _column(canvas, gate_x, gate_low.bottom, gate_high.top)
-    x1, _ = _track_span(0, 0)
-    _pin_bar(canvas, "A", x1, gate_x + M1_WIRE // 2, template.TRACK_P)
+    left = max(gate_low.left, gate_high.left)
+    right = min(gate_low.right, gate_high.right)
+    if right - left < M1_WIDTH_MIN:
+        raise LayoutError(f"{subckt.name}: gate pads overlap by {right - left} nm only")
+    canvas.box("Metal1", left, gate_low.bottom, right, gate_high.top)
+    a_left, _ = _track_span(0, 0)
+    _pin_bar(canvas, "A", a_left, right, INV_GATE_TRACK)
 
     # output
     drain_low, drain_high = low.strips[1], high.strips[1]
     out_left = max(gate_low.right, gate_high.right) + M1_SPACE
-    if out_left >= min(drain_low.right, drain_high.right):
+    out_right = max(drain_low.right, drain_high.right)
+    if out_right - out_left < M1_WIDTH_MIN or out_left >= min(drain_low.right, drain_high.right):
         raise LayoutError(f"{subckt.name}: output column misses the drains")
-    canvas.box("Metal1", out_left, drain_low.bottom, out_left + M1_WIRE, drain_high.top)
-    x1, x2 = _track_span(3, 4)
-    _pin_bar(canvas, "Y", x1, x2, template.TRACK_P)
+    y = template.track_y(INV_OUTPUT_TRACK) - template.PIN_HEIGHT // 2
+    canvas.box("Metal1", out_left, y, out_right, drain_high.bottom + M1_WIDTH_MIN)
+    _pin_bar(canvas, "Y", y_left, y_right, INV_OUTPUT_TRACK)
     return canvas
 
 
 def hv_tap(subckt, devices):
     if subckt.devices:
         raise LayoutError(f"{subckt.name}: a tap cell has no devices")
-    width = template.cell_width(4)
+    width = template.cell_width(TAP_SITES)
     canvas = Canvas(subckt.name)
     canvas.frame(width)
-    canvas.box("NWell", 0, template.WELL_LINE, width, template.HEIGHT)
-    margin = template.NWELL_TIE_MARGIN
-    x1, x2 = margin, width - margin
+    side = template.SIDE_OVERHANG
+    canvas.box("NWell", -side, template.WELL_LINE, width + side, template.ROW_WELL_TOP)
 
-    # well tie under VDD
+    # well tie under VDD, held NW.e1 inside the overhanging well
+    margin = template.NWELL_TIE_MARGIN
+    x1, x2 = margin - side, width + side - margin
     top = template.HEIGHT - margin
     bottom = top - 1100
     canvas.box("Activ", x1, bottom, x2, top)
     canvas.contacts(x1, bottom, x2, top)
     canvas.box("Metal1", x1, bottom, x2, template.HEIGHT)
 
+    # A pSD band along the VDD edge joins the neighbours' pSD across the tap. Without
+    # it, a tap under a PMOS cell of the flipped row meets their pSD corner to corner.
+    canvas.box("pSD", 0, top + TAP_NTIE_PSD_SPACE, width, template.HEIGHT)
+
     # substrate tie over VSS
+    x1, x2 = template.TAP_PTIE_SIDE_MIN, width - template.TAP_PTIE_SIDE_MIN
     bottom = template.NMOS_BOTTOM
     top = bottom + 700
     if top > template.WELL_LINE - template.NWELL_PTAP_SPACE:
         raise LayoutError(f"{subckt.name}: substrate tie too close to the well")
     canvas.box("Activ", x1, bottom, x2, top)
-    canvas.box("pSD", x1 - 150, bottom - 150, x2 + 150, top + 150)
+    canvas.box("pSD", x1 - 30, bottom - 150, x2 + 30, top + 150)
     canvas.contacts(x1, bottom, x2, top)
     canvas.box("Metal1", x1, 0, x2, top)
     return canvas
 
 
-BUILDERS = {"hv_inv": hv_inv, "hv_tap": hv_tap}
+def hv_fill(subckt, devices):
+    if subckt.devices:
+        raise LayoutError(f"{subckt.name}: a filler has no devices")
+    canvas, _ = _row_well_cell(subckt, FILL_SITES)
+    return canvas
+
+
+BUILDERS = {"hv_inv": hv_inv, "hv_tap": hv_tap, "hv_fill": hv_fill}

@@ -65,17 +65,23 @@ class Canvas:
     def region(self, name):
         return db.Region(self.cell.begin_shapes_rec(self.layer(name)))
 
-    def frame(self, width):
-        """Boundary, thick-oxide marker and rails common to every row cell."""
-        height = template.HEIGHT
+    def frame(self, width, rows=1):
+        """Boundary, thick-oxide marker and rails common to every row cell. A double-height
+        cell is an R0 row under a flipped one, so VSS runs on both edges and VDD on the mid-line."""
+        if rows not in range(1, template.ROWS_MAX + 1):
+            raise LayoutError(f"{self.name}: a cell spans 1 to {template.ROWS_MAX} rows, not {rows}")
+        height = rows * template.HEIGHT
         half = template.RAIL_WIDTH // 2
+        side = template.SIDE_OVERHANG
         self.box("prBoundary", 0, 0, width, height)
-        self.box("ThickGateOx", 0, 0, width, height)
-        self.pin("Metal1", "VSS", 0, -half, width, half)
-        self.pin("Metal1", "VDD", 0, height - half, width, height + half)
+        self.box("ThickGateOx", -side, 0, width + side, height)
+        for row in range(rows + 1):
+            y = row * template.HEIGHT
+            self.pin("Metal1", "VDD" if row % 2 else "VSS", 0, y - half, width, y + half)
 
     def row_well(self, width):
-        self.box("NWell", 0, template.WELL_LINE, width, template.HEIGHT)
+        side = template.SIDE_OVERHANG
+        self.box("NWell", -side, template.WELL_LINE, width + side, template.ROW_WELL_TOP)
         self.box("pSD", 0, template.PSD_LINE, width, template.HEIGHT)
 
     def contacts(self, x1, y1, x2, y2, size=160, space=180, margin=70):
@@ -156,11 +162,13 @@ class Device:
     def height(self):
         return self.activ.height()
 
-    def place(self, canvas, x, y):
-        """Copies the device with Activ's lower left at (x, y) and returns its placed geometry."""
+    def place(self, canvas, x, y, flip=False):
+        """Copies the device with Activ's lower left at (x, y) and returns its placed geometry.
+        A flipped device is mirrored about its horizontal axis, for the upper row of a
+        double-height cell."""
         if x % template.GRID or y % template.GRID:
             raise LayoutError(f"{canvas.name}: {self.spec.name} placed off grid at {x},{y}")
-        move = db.Trans(x, y)
+        move = db.Trans(db.Trans.M0, x, y + self.height) if flip else db.Trans(x, y)
         for name, region in self.shapes.items():
             canvas.cell.shapes(canvas.layer(name)).insert(region.transformed(move))
         return Placed(self, move)

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 FUNCTIONS = {
     "hv_inv": {"Y": "!A"},
     "hv_tap": {},
+    "hv_fill": {},
 }
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")

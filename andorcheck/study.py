@@ -1,16 +1,18 @@
 """Template study: the device sets of the central cells placed in the row template, without wiring,
-between taps and beside hv_inv, and run through the kit's DRC."""
+among row-well cells and under and over flipped rows, and run through the kit's DRC."""
 
 import argparse
+import concurrent.futures
 import glob
 import os
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 
 import klayout.db as db
 
-from . import cdl, magic, template
+from . import cdl, magic, rowcheck, template
 from .build import build_cell
 from .draw import Canvas, Device, LayoutError
 
@@ -19,22 +21,33 @@ CASES = os.path.join(ROOT, "tests", "cases", "template_study.cdl")
 DEVICE_GAP = 400
 ISLAND_TIE = 400
 GATE_STUB = 150
+SIDE_MARGIN = template.NWELL_PACTIV_MARGIN - template.SIDE_OVERHANG
+CLOSER = template.GRID
 
 
-def _row(canvas, devices, x, y_of):
-    """Devices side by side. Each gate pad gets a short stub towards the well line, where its
-    wire would start, because a lone pad is under the Metal1 area rule."""
+def _row(canvas, devices, x, y_of, flip=False, strips_to=None):
+    """Devices side by side. Each gate pad gets a short stub away from its device, where its
+    wire would start, because a lone pad is under the Metal1 area rule. For the same reason the
+    source and drain strips of a narrow device run down to strips_to."""
     placed = []
     for device in devices:
-        item = device.place(canvas, x, y_of(device))
+        item = device.place(canvas, x, y_of(device), flip)
         for pad in item.gate_metal:
             if pad.bottom >= item.activ.top:
                 canvas.box("Metal1", pad.left, pad.top, pad.right, pad.top + GATE_STUB)
             else:
                 canvas.box("Metal1", pad.left, pad.bottom - GATE_STUB, pad.right, pad.bottom)
+        if strips_to is not None:
+            for strip in item.strips:
+                if strip.bottom > strips_to:
+                    canvas.box("Metal1", strip.left, strips_to, strip.right, strip.bottom)
         placed.append(item)
         x += device.width + DEVICE_GAP
     return placed, x - DEVICE_GAP
+
+
+def _span(devices):
+    return sum(d.width for d in devices) + DEVICE_GAP * (len(devices) - 1) if devices else 0
 
 
 def _split(subckt, devices):
@@ -45,61 +58,73 @@ def _split(subckt, devices):
     return nmos, pmos
 
 
+def _sites(needed):
+    return -(-needed // template.SITE_WIDTH)
+
+
 def row_well(subckt, devices):
-    """NMOS along the bottom, PMOS along the top of the row well."""
+    """NMOS under the well line, PMOS along the bottom of the row well."""
     nmos, pmos = _split(subckt, devices)
-    low = template.NWELL_PACTIV_MARGIN
-    needed = max(sum(d.width for d in group) + DEVICE_GAP * (len(group) - 1) for group in (nmos, pmos))
-    sites = -(-(needed + 2 * low) // template.SITE_WIDTH)
-    width = template.cell_width(sites)
     if any(d.height > template.NMOS_TOP - template.NMOS_BOTTOM for d in nmos):
         raise LayoutError(f"{subckt.name}: an NMOS is too wide for the row")
     if any(d.height > template.PMOS_TOP - template.PMOS_BOTTOM for d in pmos):
         raise LayoutError(f"{subckt.name}: a PMOS is too wide for the row")
+    width = template.cell_width(_sites(max(_span(nmos), _span(pmos)) + 2 * SIDE_MARGIN))
     canvas = Canvas(subckt.name)
     canvas.frame(width)
     canvas.row_well(width)
-    _row(canvas, nmos, low, lambda d: template.NMOS_BOTTOM)
-    _row(canvas, pmos, low, lambda d: template.PMOS_TOP - d.height)
+    _row(canvas, nmos, SIDE_MARGIN, lambda d: template.NMOS_TOP - d.height,
+         strips_to=template.NMOS_BOTTOM + template.STRIP_INSET)
+    _row(canvas, pmos, SIDE_MARGIN, lambda d: template.PMOS_BOTTOM)
     return canvas
 
 
-def clock_well(subckt, devices):
-    """NMOS along the bottom, PMOS in an NWell island inset from the left, right and top edges,
-    with the island's own tie labelled PC."""
+def clock_well(subckt, devices, inset=template.CLOCK_WELL_INSET, name=None):
+    """Double height. NMOS along the bottom and top edges, half in each row. PMOS in an NWell
+    island around the mid-line, the first in the lower row with the island's tie to PC beside it,
+    the rest flipped in the upper row. The island's left edge is pinned at inset from the left
+    side."""
     nmos, pmos = _split(subckt, devices)
-    inset = template.CLOCK_WELL_INSET
+    height = 2 * template.HEIGHT
     margin = template.NWELL_PACTIV_MARGIN
-    island_top = template.HEIGHT - inset
-    pmos_top = island_top - margin
-    pmos_bottom = pmos_top - max(d.height for d in pmos)
-    island_bottom = pmos_bottom - margin
-    nmos_top = island_bottom - template.NWELL_NACTIV_SPACE
-    if template.NMOS_BOTTOM + max(d.height for d in nmos) > nmos_top:
-        raise LayoutError(f"{subckt.name}: NMOS of {max(d.height for d in nmos)} nm do not fit under "
-                          f"the island, {nmos_top - template.NMOS_BOTTOM} nm remain")
-    pmos_span = sum(d.width for d in pmos) + DEVICE_GAP * len(pmos) + ISLAND_TIE
-    nmos_span = sum(d.width for d in nmos) + DEVICE_GAP * (len(nmos) - 1)
-    needed = max(pmos_span + 2 * (inset + margin), nmos_span + 2 * template.TGO_ACTIV_MARGIN)
-    sites = -(-needed // template.SITE_WIDTH)
-    width = template.cell_width(sites)
-    canvas = Canvas(subckt.name)
-    canvas.frame(width)
-    _row(canvas, nmos, template.snap_up((width - nmos_span) // 2), lambda d: template.NMOS_BOTTOM)
-    island_left = template.snap_up((width - pmos_span) // 2 - margin)
-    island_right = island_left + pmos_span + 2 * margin
-    if island_left < inset or island_right > width - inset:
-        raise LayoutError(f"{subckt.name}: island closer than {inset} nm to a side")
+    if any(d.height > template.NMOS_TOP - template.NMOS_BOTTOM for d in nmos):
+        raise LayoutError(f"{subckt.name}: an NMOS is too wide for the row")
+    if any(d.height > template.PMOS_TOP - template.PMOS_BOTTOM for d in pmos):
+        raise LayoutError(f"{subckt.name}: a PMOS is too wide for the row")
+    half = -(-len(nmos) // 2)
+    low_nmos, high_nmos = nmos[:half], nmos[half:]
+    low_pmos, high_pmos = pmos[:1], pmos[1:]
+
+    # island, from the PMOS and the tie
+    pmos_low_top = template.PMOS_BOTTOM + max(d.height for d in low_pmos)
+    pmos_high_bottom = height - template.PMOS_BOTTOM - max((d.height for d in high_pmos), default=0)
+    if high_pmos and pmos_high_bottom < pmos_low_top + DEVICE_GAP:
+        raise LayoutError(f"{subckt.name}: PMOS of the two rows overlap")
+    island_left = inset
+    island_bottom = template.PMOS_BOTTOM - margin
+    island_top = (height - template.PMOS_BOTTOM if high_pmos else pmos_low_top) + margin
+    island_right = island_left + 2 * margin + max(_span(low_pmos) + DEVICE_GAP + ISLAND_TIE, _span(high_pmos))
+    nmos_span = max(_span(low_nmos), _span(high_nmos)) + 2 * SIDE_MARGIN
+    width = template.cell_width(_sites(max(island_right + inset, nmos_span)))
+    if island_bottom < template.CLOCK_WELL_EDGE_MARGIN or island_top > height - template.CLOCK_WELL_EDGE_MARGIN:
+        raise LayoutError(f"{subckt.name}: island closer than {template.CLOCK_WELL_EDGE_MARGIN} nm to an edge")
+
+    canvas = Canvas(name or subckt.name)
+    canvas.frame(width, rows=2)
     canvas.box("NWell", island_left, island_bottom, island_right, island_top)
-    placed, right = _row(canvas, pmos, island_left + margin, lambda d: pmos_top - d.height)
-    cover = canvas.region("pSD").interacting(db.Region([item.activ for item in placed])).bbox()
-    canvas.box("pSD", cover.left, cover.bottom, cover.right, cover.top)
+    _row(canvas, low_nmos, SIDE_MARGIN, lambda d: template.NMOS_BOTTOM)
+    _row(canvas, high_nmos, SIDE_MARGIN, lambda d: height - template.NMOS_BOTTOM - d.height, flip=True)
+    _, right = _row(canvas, low_pmos, island_left + margin, lambda d: template.PMOS_BOTTOM)
+    _row(canvas, high_pmos, island_left + margin, lambda d: height - template.PMOS_BOTTOM - d.height,
+         flip=True)
 
     # island tie to PC
     tie_left = right + DEVICE_GAP
-    canvas.box("Activ", tie_left, pmos_bottom, tie_left + ISLAND_TIE, pmos_top)
-    canvas.contacts(tie_left, pmos_bottom, tie_left + ISLAND_TIE, pmos_top)
-    canvas.pin("Metal1", "PC", tie_left, pmos_bottom, tie_left + ISLAND_TIE, pmos_top)
+    tie_top = template.PMOS_BOTTOM + low_pmos[0].height
+    canvas.box("Activ", tie_left, template.PMOS_BOTTOM, tie_left + ISLAND_TIE, tie_top)
+    canvas.contacts(tie_left, template.PMOS_BOTTOM, tie_left + ISLAND_TIE, tie_top)
+    canvas.pin("Metal1", "PC", tie_left, template.PMOS_BOTTOM + template.STRIP_INSET, tie_left + ISLAND_TIE,
+               tie_top - template.STRIP_INSET)
     return canvas
 
 
@@ -111,28 +136,55 @@ def _width(cell):
     return box.width()
 
 
-def assemble(layout, name, rows):
-    """A top cell of rows of cells, the odd rows flipped onto the shared rail."""
+def _rows(cell):
+    box = cell.bbox_per_layer(cell.layout().find_layer(189, 4))
+    return box.height() // template.HEIGHT
+
+
+@dataclass(frozen=True)
+class Slot:
+    """One entry of a study row: a cell, a cell mirrored left to right, or empty sites."""
+    cell: str = ""
+    mirror: bool = False
+    sites: int = 0
+    covered: bool = False
+
+
+def _slot(entry):
+    return entry if isinstance(entry, Slot) else Slot(entry)
+
+
+def assemble(layout, name, rows, flip_first=True):
+    """A top cell of rows from the bottom up. Rows alternate in orientation, sharing their rails.
+    A double-height cell must stand in an R0 row, and the row above marks its place covered."""
     top = layout.create_cell(name)
-    for index, cells in enumerate(rows):
+    widths = set()
+    for index, entries in enumerate(rows):
+        flipped = (index % 2 == 0) == flip_first
         x = 0
-        for cell_name in cells:
-            cell = layout.cell(cell_name)
-            if index % 2:
-                trans = db.Trans(db.Trans.M0, x, template.HEIGHT * (index + 1))
+        for slot in map(_slot, entries):
+            if not slot.cell:
+                x += template.cell_width(slot.sites)
+                continue
+            cell = layout.cell(slot.cell)
+            width = _width(cell)
+            if slot.covered:
+                x += width
+                continue
+            if _rows(cell) > 1 and flipped:
+                raise LayoutError(f"{name}: double-height {slot.cell} placed in a flipped row")
+            if flipped:
+                trans = db.Trans(db.Trans.R180 if slot.mirror else db.Trans.M0,
+                                 x + width if slot.mirror else x, template.HEIGHT * (index + 1))
             else:
-                trans = db.Trans(x, template.HEIGHT * index)
+                trans = db.Trans(db.Trans.M90 if slot.mirror else db.Trans.R0,
+                                 x + width if slot.mirror else x, template.HEIGHT * index)
             top.insert(db.CellInstArray(cell.cell_index(), trans))
-            x += _width(cell)
+            x += width
+        widths.add(x)
+    if len(widths) != 1:
+        raise LayoutError(f"{name}: rows of unequal width {sorted(widths)}")
     return top
-
-
-def _fill_row(layout, width, filler, ends):
-    """Copies of filler between two ends, as many as fit in width."""
-    used = 2 * _width(layout.cell(ends))
-    step = _width(layout.cell(filler))
-    count = max(0, (width - used) // step)
-    return [ends] + [filler] * count + [ends]
 
 
 def _copy_into(canvas, layout):
@@ -141,36 +193,96 @@ def _copy_into(canvas, layout):
     return target
 
 
-STUDY_CELLS = {"ierl_hv_buf_study": row_well, "heerl_hv_buf_study": clock_well}
+def _filled(layout, core, width):
+    """hv_tap at both ends, the core cells after the first tap, hv_fill up to width."""
+    used = sum(_width(layout.cell(_slot(entry).cell)) for entry in core) + 2 * _width(layout.cell("hv_tap"))
+    gap = width - used
+    if gap < 0 or gap % template.SITE_WIDTH:
+        raise LayoutError(f"row of {used} nm does not fill to {width} nm in whole sites")
+    return ["hv_tap", *core] + ["hv_fill"] * (gap // template.SITE_WIDTH) + ["hv_tap"]
+
+
+@dataclass(frozen=True)
+class Placement:
+    name: str
+    content: str
+    rows: list
+    expected: frozenset = frozenset()
+
+
+def placements(layout):
+    """The study's placements. A placement with expected rules must show exactly those."""
+    heerl, close = "heerl_hv_buf_study", "heerl_hv_buf_study_close"
+
+    # the rows below and above hold as many hv_inv as fit, so that NMOS face the island
+    def stack(middle):
+        width = 2 * _width(layout.cell("hv_tap")) + sum(_width(layout.cell(_slot(e).cell)) for e in middle)
+        count = (width - 2 * _width(layout.cell("hv_tap"))) // _width(layout.cell("hv_inv"))
+        return width, _filled(layout, ["hv_inv"] * count, width)
+
+    found = []
+    for cell in ("hv_inv", "ierl_hv_buf_study"):
+        middle = ["hv_inv", cell, "hv_inv"]
+        width, outer = stack(middle)
+        found.append(Placement(f"study_{cell.removesuffix('_study')}",
+                               f"{cell} between hv_inv, under and over flipped rows",
+                               [outer, _filled(layout, middle, width), outer]))
+    for name, cell, mirror, expected in (("study_heerl", heerl, False, frozenset()),
+                                         ("study_heerl_mirrored", heerl, True, frozenset()),
+                                         ("study_heerl_closer", close, False, frozenset({"NW.b1"}))):
+        middle = ["hv_inv", Slot(cell, mirror), "hv_inv"]
+        width, outer = stack(middle)
+        covered = ["hv_inv", Slot(cell, covered=True), "hv_inv"]
+        side = "right" if mirror else "left"
+        inset = template.CLOCK_WELL_INSET - (CLOSER if cell == close else 0)
+        found.append(Placement(name, f"{cell} with its island {inset} nm from its {side} side, between "
+                               "hv_inv in both rows, rows of hv_inv below and above meeting it at VSS",
+                               [outer, _filled(layout, middle, width), _filled(layout, covered, width), outer],
+                               expected))
+    for sites in (2, 3):
+        gap = ["hv_inv", Slot(sites=sites), "hv_inv"]
+        filled = ["hv_inv"] + ["hv_fill"] * sites + ["hv_inv"]
+        found.append(Placement(f"study_gap{sites}", f"a {sites}-site gap between hv_inv",
+                               [["hv_tap", *gap, "hv_tap"]], frozenset({"NW.b", "TGO.e"})))
+        found.append(Placement(f"study_gap{sites}_filled", f"the {sites}-site gap filled with hv_fill",
+                               [["hv_tap", *filled, "hv_tap"]]))
+    return found
 
 
 def build(out):
-    """Writes the study GDS with one top cell per placement and returns their names."""
+    """Writes the study GDS with one top cell per placement, and returns its path, the placements
+    and the study cells with the clock-well ones named."""
     layout = db.Layout()
     layout.dbu = template.DBU_UM
-    for name in ("hv_tap", "hv_inv"):
+    for name in ("hv_tap", "hv_inv", "hv_fill"):
         canvas, _, _ = build_cell(name, root=ROOT, out=out)
         _copy_into(canvas, layout)
     with open(CASES) as handle:
-        study = cdl.parse(handle.read())
-    for name, placer in STUDY_CELLS.items():
-        subckt = study[name]
+        cases = cdl.parse(handle.read())
+    built = {}
+    for name in ("ierl_hv_buf_study", "heerl_hv_buf_study"):
+        subckt = cases[name]
         paths = magic.generate(subckt.devices, os.path.join(out, "magic", name))
-        devices = {spec.name: Device(spec, paths[spec.name]) for spec in subckt.devices}
-        _copy_into(placer(subckt, devices), layout)
-    tops = {
-        "study_hv_inv": [["hv_tap", "hv_inv", "hv_tap"]],
-        "study_ierl": [["hv_tap", "ierl_hv_buf_study", "hv_tap"]],
-    }
-    row = ["hv_tap", "hv_inv", "heerl_hv_buf_study", "hv_inv", "hv_tap"]
-    width = sum(_width(layout.cell(name)) for name in row)
-    tops["study_heerl"] = [row, _fill_row(layout, width, "hv_inv", "hv_tap")]
-    for name, rows in tops.items():
-        assemble(layout, name, rows)
+        built[name] = (subckt, {spec.name: Device(spec, paths[spec.name]) for spec in subckt.devices})
+    _copy_into(row_well(*built["ierl_hv_buf_study"]), layout)
+    subckt, devices = built["heerl_hv_buf_study"]
+    _copy_into(clock_well(subckt, devices), layout)
+    _copy_into(clock_well(subckt, devices, template.CLOCK_WELL_INSET - CLOSER, "heerl_hv_buf_study_close"),
+               layout)
+
+    found = placements(layout)
+    for placement in found:
+        assemble(layout, placement.name, placement.rows)
     os.makedirs(os.path.join(out, "study"), exist_ok=True)
     gds = os.path.join(out, "study", "template_study.gds")
     layout.write(gds)
-    return gds, list(tops)
+    cells = {}
+    for name in ("hv_tap", "hv_inv", "hv_fill", "ierl_hv_buf_study", "heerl_hv_buf_study",
+                 "heerl_hv_buf_study_close"):
+        cell_gds = os.path.join(out, "study", f"{name}.gds")
+        layout.cell(name).write(cell_gds)
+        cells[name] = cell_gds
+    return gds, found, cells
 
 
 def run_drc(gds, topcell, run_dir, timeout=900):
@@ -188,8 +300,10 @@ def run_drc(gds, topcell, run_dir, timeout=900):
                                  f"--run_dir={os.path.abspath(run_dir)}", "--no_density", "--mp=1"],
                                 stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
                                 timeout=timeout)
-    # the runner exits 1 for a layout with violations as well as for a failed run, so the
-    # report and the runner's own total decide
+
+    # The runner exits 1 for violations as well as for a failed run, and its stated total
+    # counts the maximal deck only. NW.b1 and NW.b come from the connectivity deck, so the
+    # merged report decides and the total only bounds it from below.
     reports = glob.glob(os.path.join(run_dir, "*_full.lyrdb"))
     with open(os.path.join(run_dir, "drc.log")) as log:
         totals = [line for line in log if "Number of DRC errors for maximum rule set" in line]
@@ -197,7 +311,8 @@ def run_drc(gds, topcell, run_dir, timeout=900):
         raise RuntimeError(f"kit DRC on {topcell} did not finish, see {run_dir}/drc.log")
     counts = count_violations(reports[0])
     stated = int(totals[0].rsplit(":", 1)[1])
-    if stated != sum(counts.values()) or (result.returncode == 0) != (stated == 0):
+    found = sum(counts.values())
+    if stated > found or (result.returncode == 0) != (found == 0):
         raise RuntimeError(f"kit DRC on {topcell}: runner and report disagree, see {run_dir}/drc.log")
     return counts
 
@@ -215,20 +330,52 @@ def count_violations(path):
     return counts
 
 
+def judge(expected, counts):
+    """A placement passes when the rules it violates are exactly the expected ones."""
+    return set(counts) == set(expected)
+
+
+def _jobs():
+    return max(1, len(os.sched_getaffinity(0)))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m andorcheck.study")
     parser.add_argument("--out", default="build")
+    parser.add_argument("--jobs", type=int, default=_jobs())
     args = parser.parse_args(argv)
-    gds, tops = build(args.out)
+    gds, found, cells = build(args.out)
     failed = 0
+
     print(f"template study: {template.TRACKS} tracks, {gds}")
-    print("| placement | kit DRC violations |")
+    layout, ierl = rowcheck.read(cells["ierl_hv_buf_study"])
+    _, sites = rowcheck.size(ierl)
+    print(f"ierl_hv_buf device set: {sites:g} sites, {sites * template.SITE_WIDTH * template.DBU_UM:.2f} um wide")
+
+    print("| cell | template check |")
     print("|---|---|")
-    for top in tops:
-        counts = run_drc(gds, top, os.path.join(args.out, "study", top))
-        failed += sum(counts.values())
-        detail = ", ".join(f"{rule} {count}" for rule, count in sorted(counts.items())) or "none"
-        print(f"| {top} | {detail} |")
+    for name, path in cells.items():
+        findings = rowcheck.check_gds(path, clock_well_cells=("heerl_hv_buf_study", "heerl_hv_buf_study_close"))
+        rules = {finding.rule for finding in findings}
+        wanted = {"island.inset"} if name.endswith("_close") else set()
+        failed += rules != wanted
+        shown = ", ".join(sorted(rules)) or "clean"
+        print(f"| {name} | {shown}{'' if rules == wanted else ' (unexpected)'} |")
+
+    print("| placement | content | expected | kit DRC violations | result |")
+    print("|---|---|---|---|---|")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        runs = {placement.name: pool.submit(run_drc, gds, placement.name,
+                                            os.path.join(args.out, "study", placement.name))
+                for placement in found}
+        for placement in found:
+            counts = runs[placement.name].result()
+            ok = judge(placement.expected, counts)
+            failed += not ok
+            detail = ", ".join(f"{rule} {count}" for rule, count in sorted(counts.items())) or "none"
+            expected = ", ".join(sorted(placement.expected)) or "none"
+            print(f"| {placement.name} | {placement.content} | {expected} | {detail} | "
+                  f"{'as expected' if ok else 'FAIL'} |")
     return 1 if failed else 0
 
 

@@ -6,7 +6,7 @@ GRID = 5
 SITE_NAME = "HvSite"
 SITE_WIDTH = 480
 TRACK_PITCH_Y = 420
-TRACKS = 16
+TRACKS = 12
 HEIGHT = TRACKS * TRACK_PITCH_Y
 
 TRACK_PITCH_X = 480
@@ -16,8 +16,13 @@ RAIL_WIDTH = 480
 
 # NWell and pSD of row-well cells share one horizontal line so that
 # neighbours merge without notches
-WELL_LINE = 2800
+WELL_LINE = 1970
 PSD_LINE = WELL_LINE
+
+# NWell and ThickGateOx of a row-well cell run this far past its left and right
+# edges, never further; pSD stops at the edges because a neighbour's pSD would
+# otherwise land on the n-tie of hv_tap
+SIDE_OVERHANG = 440
 
 # thick-oxide rules that fix the device regions of a cell that stands alone
 TGO_ACTIV_MARGIN = 270
@@ -25,15 +30,31 @@ NWELL_PACTIV_MARGIN = 620
 NWELL_NACTIV_SPACE = 620
 NWELL_TIE_MARGIN = 620
 NWELL_PTAP_SPACE = 620
-CLOCK_WELL_INSET = 1800
+NWELL_OTHER_NET_SPACE = 1800
+
+# a clock-well island lives in a double-height cell, clear of the neighbours'
+# overhanging VDD wells at its sides and of the NMOS across its top and bottom edges
+ROWS_MAX = 2
+CLOCK_WELL_INSET = NWELL_OTHER_NET_SPACE + SIDE_OVERHANG
+CLOCK_WELL_EDGE_MARGIN = 270
 
 NMOS_BOTTOM = 350
 NMOS_TOP = WELL_LINE - NWELL_NACTIV_SPACE
 PMOS_BOTTOM = WELL_LINE + NWELL_PACTIV_MARGIN
-PMOS_TOP = HEIGHT - NWELL_PACTIV_MARGIN
 
-TRACK_P = 6
-TRACK_Q = 8
+# Magic draws source and drain Metal1 70 nm inside Activ, and an unconnected
+# drain must keep M1.b to the VDD rail
+STRIP_INSET = 70
+M1_SPACE = 180
+PMOS_TOP = HEIGHT - RAIL_WIDTH // 2 - M1_SPACE + STRIP_INSET
+
+# Magic's PMOS carries its own NWell NW.c1 past Activ, which pokes above the VDD
+# edge; the row well runs that far in every cell so that no notch opens between
+# two such wells across a cell without a PMOS
+ROW_WELL_TOP = PMOS_TOP + NWELL_PACTIV_MARGIN
+
+TRACK_P = 4
+TRACK_Q = 6
 CLOCK_TRACK_WIDTH = 200
 
 PIN_HEIGHT = 260
@@ -44,6 +65,9 @@ LANDINGS_MIN = 2
 
 # LU.a and LU.b allow 20 um to a tie, so a tap every 36 um leaves margin
 TAP_PITCH_MAX = 36000
+
+# keeps the p-tie's pSD at pSD.d from a neighbour's NMOS 115 nm inside its edge
+TAP_PTIE_SIDE_MIN = 215
 
 
 def track_x(index):

@@ -7,6 +7,6 @@ module hv_inv (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.324227, 0.20408);
+    (A => Y) = (0.322856, 0.20268);
   endspecify
 endmodule

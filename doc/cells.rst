@@ -1,7 +1,7 @@
 Cells
 =====
 
-The static cells are drawn on the 16-track ``HvSite`` row of the row template and use only
+The static cells are drawn on the 12-track ``HvSite`` row of the row template and use only
 ``sg13_hv_nmos`` and ``sg13_hv_pmos``. Their schematics are the CDL files in ``cells/``, and
 their Liberty and Verilog views are generated from the netlist that ``signoff extract`` writes.
 
@@ -18,18 +18,60 @@ their Liberty and Verilog views are generated from the netlist that ``signoff ex
      - Y = !A
      - A, Y, VDD, VSS
      - NMOS 1.0/0.45 um, PMOS 2.0/0.4 um
-     - 5
-     - 16.128 um2
+     - 3
+     - 7.2576 um2
    * - ``hv_tap``
      - none (well and substrate ties)
      - VDD, VSS
      - none
-     - 4
-     - 12.902 um2
+     - 2
+     - 4.8384 um2
+   * - ``hv_fill``
+     - none (filler)
+     - VDD, VSS
+     - none
+     - 1
+     - 2.4192 um2
 
-``hv_tap`` is written to Liberty with its area and ``dont_touch`` and ``dont_use`` only. Its
-extracted netlist holds no device, and its leakage of 0 pW is the operating point of that
-netlist.
+``hv_tap`` and ``hv_fill`` are written to Liberty with their area and ``dont_touch`` and
+``dont_use`` only. Their extracted netlists hold no device, and their leakage of 0 pW is the
+operating point of those netlists.
+
+Area
+----
+
+The table sets each cell beside the kit's nearest cell and beside the first template, which
+had 16 tracks and no side overhang. The 12-track areas are the ``CELL.area_um2`` figures of the
+``signoff run`` in ``.ci/run`` on a clean clone of the commit that added the 12-track template.
+The 16-track areas are the same figures of the ``signoff run`` of commit 003653d. The kit's
+areas are read from its typical Liberty, ``sg13g2_stdcell_typ_1p20V_25C``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - 12 tracks
+     - 16 tracks
+     - kit cell
+     - kit area
+   * - ``hv_inv``
+     - 7.2576 um2 (3 sites)
+     - 16.128 um2 (5 sites)
+     - ``sg13g2_inv_1``
+     - 5.4432 um2
+   * - ``hv_tap``
+     - 4.8384 um2 (2 sites)
+     - 12.902 um2 (4 sites)
+     - none, the kit's rows carry no tap cell
+     - none
+   * - ``hv_fill``
+     - 2.4192 um2 (1 site)
+     - not drawn
+     - ``sg13g2_fill_1``
+     - 1.8144 um2
+
+hv_inv takes 1.33 times the area of ``sg13g2_inv_1``. Both are 0.48 um sites, 3 of them for
+hv_inv and 3 for the kit inverter, and the difference is the height: 5.04 um against 3.78 um.
 
 Characterisation
 ----------------
@@ -77,7 +119,7 @@ and the ``specify`` blocks of ``cells/*.v``.
      - the ``cell_rise`` and ``cell_fall`` entries of tt_3p30V_25C at 1 ns and 20 fF
 
 No table point was added to the 5-by-5 grid. In the ``signoff run`` of ``.ci/run`` on a clean
-clone of commit 4644a3e, the arcs check compared each edge of ``hv_inv`` at one grid point and
+clone of commit @TEMPLATE@, the arcs check compared each edge of ``hv_inv`` at one grid point and
 at three bends, at both corners, and every one lay within its bound.
 
 Comparison with the kit
@@ -101,41 +143,43 @@ taken at a 1 ns input transition and a 20 fF load. Energy is ``rise_power`` plus
      - 3.0 V
      - 1.2 V
    * - area (um2)
-     - 16.128
-     - 16.128
+     - 7.2576
+     - 7.2576
      - 5.4432
    * - rise delay (ps)
-     - 324.2
-     - 382.7
+     - 322.9
+     - 380.6
      - 305.4
    * - fall delay (ps)
-     - 204.1
-     - 312.3
+     - 202.7
+     - 310.3
      - 301.6
    * - input capacitance (fF)
-     - 5.996
-     - 5.747
+     - 5.657
+     - 5.407
      - 2.867
    * - leakage (pW)
      - 0.637
      - 72.3
      - 63.0
    * - internal energy (fJ)
-     - 262.9
-     - 119.6
+     - 261.4
+     - 118.2
      - 6.637
 
-The ``hv_inv`` figures come from the run of ``make characterise`` at commit ade75e0 that wrote
-the committed ``lib/`` files. The rebuild of commit 4644a3e wrote them again unchanged. The delays and energy are grid points of its tables, made by the runs
-``build/characterise/CORNER/hv_inv/A_Y__1ns_20fF``, the capacitance by ``A_Y__1ns_5fF`` and
-the leakage by ``leakage_A0`` and ``leakage_A1``. The kit's figures are read from its typical
-Liberty, ``sg13g2_stdcell_typ_1p20V_25C``, and interpolated between its table points (1 ns
-between 0.6408 and 1.263 ns, 20 fF between 1 and 23.4 fF) by ``andorcheck.liberty``.
-``tests/test_docs.py`` reads both Liberty files again and holds this table to them.
+The ``hv_inv`` figures come from the run of ``make views`` on the working tree of commit
+@TEMPLATE@ that wrote the committed ``lib/`` files. The delays and energy are grid points of its
+tables, made by the runs ``build/characterise/CORNER/hv_inv/A_Y__1ns_20fF``, the capacitance by
+``A_Y__1ns_5fF`` and the leakage by ``leakage_A0`` and ``leakage_A1``. The kit's figures are read
+from its typical Liberty, ``sg13g2_stdcell_typ_1p20V_25C``, and interpolated between its table
+points (1 ns between 0.6408 and 1.263 ns, 20 fF between 1 and 23.4 fF) by
+``andorcheck.liberty``. ``tests/test_docs.py`` reads both Liberty files again and holds this
+table to them.
 
-``hv_inv`` is three times the kit inverter's area, because its devices are thick-oxide and
-its row is 16 tracks high. Its fall is faster than the kit's at the same load, and its rise
-is close. Its internal energy at a 1 ns input is forty times the kit's. At a 0.1 ns input
-the same sum is 48.5 fJ, so most of the 262.9 fJ is short-circuit current, which flows while
-the input passes between 0.6 V and 2.7 V and both devices conduct. It falls to 119.6 fJ at ss,
-where the thresholds are higher and the supply lower.
+Against the 16-track hv_inv of commit ade75e0, the input capacitance fell from 5.996 fF to
+5.657 fF at tt, because the gate wiring is shorter, and the delays moved by less than 1%.
+The fall of ``hv_inv`` is faster than the kit's at the same load, and its rise is close. Its
+internal energy at a 1 ns input is forty times the kit's. At a 0.1 ns input the same sum is
+42.4 fJ, so most of the 261.4 fJ is short-circuit current, which flows while the input passes
+between 0.6 V and 2.7 V and both devices conduct. It falls to 118.2 fJ at ss, where the
+thresholds are higher and the supply lower.

@@ -3,8 +3,10 @@ Design review
 
 Before design work began, the plan was tested against concrete cases that break it, and a fix was adopted for every case found.
 Rows 1 to 14 come from the first round, in which each case was shown from the kit's rules or from short ngspice runs on schematic netlists with the kit's models.
-Rows A and B come from a second round that read the plan and simulated nothing.
+Rows A and B come from a round that read the plan and simulated nothing.
 Both of these cases hold for the plan as far as reading shows, and neither part exists yet, so no simulation was run for either.
+Rows 15 to 20 come from the review of the template's side overhang, and rows 21 to 26 from the review of the 12-track template with a double-height heerl_hv_buf.
+In both, cells were drawn from Magic's devices and the kit's KLayout DRC was run on rows of them, and OpenROAD probes placed and routed the 16-track and then the 12-track cells.
 The last column gives the check that covers a row today or, where nothing is built, the planned check with its key in the pending list.
 
 .. list-table::
@@ -21,15 +23,16 @@ The last column gives the check that covers a row today or, where nothing is bui
        The kit's rule NW.b1 asks for 1.8 µm between wells on different nets and checks it by net, so ``signoff`` drc, abutment and the routed DRC fail.
      - serious
      - The island is inset 1.8 µm from the left, right and top edges, and every row-well run between clock-well cells contains an hv_tap (the architecture, sections HEERL and Template).
-     - ``make study`` places the device set with its island 1.8 µm from those edges, between hv_tap cells, beside hv_inv and below a flipped hv_inv row, and the kit's DRC finds no violation.
+     - The inset became 2.24 µm from the sides of a double-height cell (rows 16, 22 and 24).
+       ``make study`` places the device set with its island at exactly that inset, beside hv_inv in both rows and between rows of hv_inv below and above. The kit's DRC finds no violation there, and a copy 5 nm closer shows NW.b1.
        ``signoff`` drc, abutment and routed on the drawn heerl_hv_buf are not built yet (plan:cell/heerl_hv_buf, plan:block/central).
    * - 2
      - At 16 tracks the 1.8 µm top inset leaves about 2.8 µm of height for the NMOS and PMOS of heerl_hv_buf together, which is too little for PMOS fingers of 2.5 µm.
      - serious
      - mp1 and mp2 are 3.5 µm wide in two fingers of 1.75 µm (2.2 fF per µm of width in the model), and no NMOS is wider than 1.0 µm.
        The height is proved on hv_inv, ierl_hv_buf and heerl_hv_buf before any further cell is drawn (the architecture, section Template).
-     - ``make study`` finds no kit DRC violation in any of the three placements at 16 tracks.
-       With full contact coverage the NMOS of heerl_hv_buf fit up to 0.96 µm under the island, and the study draws them at 0.95 µm.
+     - heerl_hv_buf became double height on a 12-track row (row 21 onwards), so its NMOS have two rows of room.
+       ``make study`` finds no kit DRC violation in the hv_inv, ierl_hv_buf and heerl_hv_buf placements at 12 tracks, with NMOS of 1.0 µm and mp1 and mp2 as two fingers of 1.75 µm.
    * - 3
      - The floating node of heerl_hv_buf is clamped near −0.5 V by mn4 and by the mn2 and mn8 stack, whose gates are at 0 V (−0.53 V at T = 10 ns and −0.44 V at 100 ns, at every corner).
        It never reaches the \|Vtp\| of 0.62 V, yet the capacitive formula alone passes the cell.
@@ -69,7 +72,7 @@ The last column gives the check that covers a row today or, where nothing is bui
      - serious
      - Delay tables are 5 by 5, and constraint tables are 2 by 2 with bisection to 10%.
        Energy runs only as ``signoff`` benches, CI is planned to 45 minutes, and run counts are printed and recorded (the architecture, sections Characterisation and Tests and CI).
-     - Step times and ngspice run counts measured at every landing, not built yet (plan:tool/characteriser).
+     - Step times and ngspice run counts in doc/ci.rst, measured on a clean clone at the landings of the characteriser and of the 12-track template.
    * - 9
      - The IERL ratio was taken with \|Vtp\| = 1.53 V, but p1 stops near 1.21 to 1.31 V.
        The ratio is then 6.4 to 7.4, and C_A must stay below about 2.7 fF for 20 fF of load instead of 4.2 fF.
@@ -100,7 +103,7 @@ The last column gives the check that covers a row today or, where nothing is bui
      - A transition index that ends at 20 ns covers sinusoidal ramps only up to 34 ns, short of the 100 ns of the energy study.
      - minor
      - The index runs to 60 ns (the architecture, section Characterisation).
-     - ``signoff`` liberty and arcs, not built yet (plan:tool/characteriser).
+     - ``signoff`` liberty and arcs on hv_inv at both corners, with the transition index of ``lib/*.lib`` ending at 60 ns.
    * - A
      - The pipeline bench drives a single data stream.
        An erl_hv_aoi21 with data on B1 and A1 = A2 = 0 passes every row, although the A1 and A2 branch (three NMOS in series, counting the PCN device) never has to flip the stage against a stale node A.
@@ -117,3 +120,76 @@ The last column gives the check that covers a row today or, where nothing is bui
      - serious
      - The Verilog model stores the last complementary pair of each dual-rail input and loads that value on ``posedge PC``.
      - Two-stage chain of the Verilog model simulated with specify delays off, not built yet (plan:model/two_phase_race).
+   * - 15
+     - pSD overhanging by 0.44 µm lands on the n-tie of hv_tap from both neighbours (Cnt.g1, Cnt.g2, pSD.e with hv_inv between taps, and pSD.b, pSD.e, pSD.f, pSD.g with a tap between hv_inv).
+       No 2-site tap works with a pSD overhang over 0.30 µm.
+     - serious
+     - pSD ends at the side edges, and only NWell and ThickGateOx overhang (the architecture, section Template).
+     - ``signoff`` drc and abutment on hv_inv, hv_tap and hv_fill.
+       The template check fails a pSD 5 nm past either edge (``tests/test_rowcheck.py``).
+   * - 16
+     - The study centred the island of heerl_hv_buf, 3.16 µm from each side, so NW.b1 had 0.92 µm of slack and the study proved nothing about the inset.
+     - serious
+     - The study pins the island at exactly the inset from one side, mirrors it, and holds a copy 5 nm closer that must fail NW.b1.
+       Violations are counted from the report, because NW.b1 comes from the kit's connectivity rules and the runner's total leaves it out.
+     - ``make study``: study_heerl and study_heerl_mirrored are clean, and study_heerl_closer shows NW.b1 2 while the runner's total is 0.
+       ``tests/test_study.py`` holds the placement, the mirror and the counting.
+   * - 17
+     - With the kit's overhang of 0.24 µm a 3-site hv_inv is still clean, because Magic's PMOS brings its own NWell 0.44 µm past the edge, and an island 2.04 µm from the side then fails NW.b1.
+     - serious
+     - The overhang is 0.44 µm, and a template check fails any row-well cell whose merged NWell runs further past a side.
+     - ``python3 -m andorcheck.rowcheck`` on every built cell in ``make test`` and on the study cells.
+       ``tests/test_rowcheck.py`` fails a well 5 nm past the bound on either side.
+   * - 18
+     - A gap of 2 or 3 sites between row-well cells leaves 0.08 or 0.56 µm between the overhanging wells (NW.b) and breaks ThickGateOx (TGO.e).
+     - serious
+     - hv_fill, one site wide, fills every gap in a placed row.
+     - ``make study``: study_gap2 and study_gap3 show NW.b and TGO.e, and the same rows filled with hv_fill are clean.
+       The routed block's DRC is not built yet (plan:block/central).
+   * - 19
+     - With both devices centred in a 3-site hv_inv, Y gets one Via1 landing on the track grid.
+     - minor
+     - The NMOS sits 0.115 µm from the left edge, and Y lands at x = 0.72 and 1.20 µm on track 2.
+     - ``tests/test_cells.py`` holds both pins to two landings on their tracks.
+       The pin-access deck is not built yet (plan:deck/pin_access).
+   * - 20
+     - In the OpenROAD probe of the 16-track cells, track P lay 4.20 µm above the bottom of a flipped row, make_tracks put Metal2 at 0.42 µm pitch, and pdngen dropped a clock whose Metal4 ties were drawn in a separate call.
+     - minor
+     - The block flow makes its own tracks, draws each P stripe at its row's height, declares the clocks secondary power and draws both clocks' ties in one call.
+     - The routed block, not built yet (plan:block/central).
+   * - 21
+     - At 12 tracks the 16-track P and Q heights make the P and Q stripes of an R0 row coincide, and a flipped row's P stripe lands in the NMOS region.
+     - serious
+     - Q on track 6 (2.52 µm, the mid-line) and P on track 4 (1.68 µm). A flipped row puts P 3.36 µm above its bottom.
+     - ``tests/test_template.py`` holds both tracks between the device regions.
+       The routed block is not built yet (plan:block/central).
+   * - 22
+     - An island 1.8 µm from the sides sits 1.36 µm from a neighbour's overhanging NWell, and the kit's DRC gives NW.b1.
+     - serious
+     - The island stays 2.24 µm from the left and right edges of the double-height cell.
+     - ``make study``: clean at 2.24 µm in both mirror senses, NW.b1 at 2.235 µm.
+   * - 23
+     - A 2-site hv_tap whose p-tie is as wide as its n-tie ends its pSD 0.145 µm from a neighbouring hv_inv's NMOS, under the 0.18 µm of pSD.d.
+     - serious
+     - The p-tie's Activ keeps 0.215 µm from the tap's sides.
+       Its pSD encloses it by 0.03 µm at the sides, so a second tap beside it keeps pSD.b as well.
+     - ``signoff`` drc and abutment on hv_tap beside hv_inv, hv_fill and itself.
+       ``tests/test_cells.py`` holds the p-tie and its pSD to these distances.
+   * - 24
+     - An island running to 0.10 µm below the double-height cell's top edge meets the next row's NMOS and p-ties 0.35 µm beyond it (NW.d1).
+     - minor
+     - The island stays at least 0.27 µm inside the top and bottom edges.
+     - ``make study`` with rows of hv_inv below and above the stand-in, whose NMOS face the island across both edges.
+       The template check fails an island 5 nm inside that margin (``tests/test_rowcheck.py``).
+   * - 25
+     - Left to the detailed placer, double-height stand-ins landed on flipped rows with VDD on a VSS rail and PC on the PCX stripe, and only check_power_grid found it.
+     - serious
+     - heerl_hv_buf is placed by script on R0 rows and fixed before placement, and check_power_grid runs on every supply and clock net after placement.
+     - The routed block and ``signoff`` routed LVS, not built yet (plan:block/central).
+       The study's own row builder refuses a double-height cell in a flipped row (``tests/test_study.py``).
+   * - 26
+     - Two Metal1 pin bars on tracks 4 and 5 that share a vertical track are 0.16 µm apart, under the 0.18 µm of M1.b.
+     - minor
+     - Between the device regions one pin per x range. Y of hv_inv lies on track 2 in the NMOS region.
+     - ``signoff`` drc on hv_inv.
+       The pin-access deck is not built yet (plan:deck/pin_access).

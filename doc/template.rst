@@ -3,7 +3,7 @@ Row template
 
 Every cell of the library sits in one row template built for the 3.3 V thick-oxide devices
 (``sg13_hv_nmos`` at L = 0.45 um and ``sg13_hv_pmos`` at L = 0.4 um). The numbers below are
-those of ``andorcheck/template.py``, which the layout generators read.
+those of ``andorcheck/template.py``, which the layout generators and the template check read.
 
 Geometry
 --------
@@ -15,89 +15,163 @@ Geometry
    * - item
      - value
    * - site
-     - ``HvSite``, 0.48 um by 6.72 um, class CORE, symmetry Y (``lef/hvsite.lef``)
+     - ``HvSite``, 0.48 um by 5.04 um, class CORE, symmetry Y (``lef/hvsite.lef``)
    * - height
-     - 16 tracks of 0.42 um. Metal1 and Metal3 run horizontally at 0.42 um pitch from y = 0
+     - 12 tracks of 0.42 um. Metal1 and Metal3 run horizontally at 0.42 um pitch from y = 0
+   * - double height
+     - a clock-well cell spans an R0 row and the flipped row above it, 10.08 um, with VSS on
+       its bottom and top edges and VDD on its mid-line. It is placed on R0 rows only
    * - vertical tracks
      - Metal2 and Metal4 at 0.48 um pitch, at x = 0.24 + 0.48 k from the cell origin
    * - rails
      - VSS on the bottom edge and VDD on the top edge, Metal1 0.48 um wide and centred on the edge
    * - power-clock tracks
-     - Metal3, 0.2 um wide, across the whole cell. P on track 6 (y = 2.52 um), Q on track 8
-       (y = 3.36 um)
-   * - NWell and pSD
-     - from y = 2.80 um to the top edge, edge to edge, in every row-well cell
+     - Metal3, 0.2 um wide, across the whole cell. P on track 4 (y = 1.68 um), Q on track 6
+       (y = 2.52 um, the mid-line). In a flipped row P lies 3.36 um above the row's bottom
+   * - NWell
+     - from y = 1.97 um to y = 5.31 um, and 0.44 um past the left and right edges, in every
+       row-well cell. Never further past a side
+   * - pSD
+     - from y = 1.97 um to the top edge, ending exactly at the left and right edges
    * - ThickGateOx
-     - the whole cell, edge to edge, so that the markers of neighbours merge (TGO.e)
+     - the whole cell height, 0.44 um past the left and right edges, so that the markers of
+       neighbours merge (TGO.e)
    * - NMOS Activ
-     - y = 0.35 um to 2.18 um, at least 0.27 um from a side edge (TGO.a)
+     - y = 0.35 um to 1.35 um
    * - PMOS Activ
-     - y = 3.42 um to 6.10 um, at least 0.62 um from a side edge (NW.c1)
+     - y = 2.59 um to 4.69 um, at least 0.18 um from a side edge
    * - clock-well island
-     - NWell at least 1.8 um from the left, right and top edges (NW.b1), tied to PC by its own
-       n-tie. Its PMOS Activ ends at y = 4.30 um or lower
+     - NWell of a double-height cell, at least 2.24 um from its left and right edges and
+       0.27 um inside its bottom and top edges, tied to PC by its own n-tie
    * - taps
      - ``hv_tap`` ties NWell to VDD and the substrate to VSS. Every other cell is tapless, and a
        row carries a tap at least every 36 um (LU.a and LU.b allow 20 um to a tie)
+   * - fill
+     - ``hv_fill``, one site with the row well and rails, fills every gap in a placed row
    * - signal pins
      - Metal1 on the 5 nm grid, as bars 0.26 um tall centred on a horizontal track, each with at
-       least two Via1 landings on the vertical tracks
+       least two Via1 landings on the vertical tracks. Between the device regions only tracks 4
+       and 5 carry pins, and track 2 serves the NMOS region
    * - power-clock pins
      - PC on track P, PCN or PCX on track Q, on Metal3
 
-The device regions are set by the rules that hold for a cell standing alone. NWell must enclose
-thick-oxide P+ Activ by 0.62 um (NW.c1) and keep 0.62 um from thick-oxide N+ Activ (NW.d1), so
-the well line at 2.80 um leaves 1.83 um of height for NMOS and 2.68 um for PMOS.
+The device regions are set by the thick-oxide well rules. NWell must enclose P+ Activ by
+0.62 um (NW.c1) and keep 0.62 um from N+ Activ (NW.d1), so the well line at 1.97 um leaves
+exactly 1.0 um of NMOS height above the start at 0.35 um. NMOS Activ starts at 0.35 um because
+Magic draws source and drain Metal1 0.07 um inside Activ, which keeps an unconnected drain
+strip 0.18 um clear of the VSS rail (M1.b). The same margin at the VDD rail ends PMOS Activ at
+4.69 um. A one-finger hv_inv with a 2.0 um PMOS leaves 0.1 um of it unused.
 
-Magic draws the source and drain Metal1 of a device 0.07 um inside Activ. NMOS Activ therefore
-starts at 0.35 um, which keeps an unconnected drain strip 0.18 um clear of the VSS rail (M1.b).
-A start at 0.30 um failed ``signoff`` drc on the first hv_inv.
+Side overhang
+-------------
 
-``hv_tap`` is four sites wide. Its n-tie Activ lies 0.62 um inside the cell's NWell on every side
-(NW.e1), under the VDD rail. Its p-tie carries its own pSD with 0.15 um of margin, which keeps
-the pSD of a flipped tap below 0.31 um apart (pSD.b) and 0.4 um from the NMOS gates of the row
-across the rail (pSD.j1). A p-tie pSD drawn down to the cell edge failed both rules in
-``signoff`` abutment.
+Magic's hv PMOS carries its own NWell 0.62 um past its Activ. With the PMOS Activ 0.18 um
+from each side of a 3-site hv_inv, that well runs 0.44 um past the sides, and the template
+draws every row-well cell's NWell and ThickGateOx to the same line. A wider overhang would
+break the clock-well inset below, so the template check (``python3 -m andorcheck.rowcheck``)
+fails a row-well cell whose merged NWell runs further. The same PMOS well also reaches
+0.62 um above a 2.1 um PMOS, 0.27 um past the top edge, so the row well runs to 5.31 um in
+every cell. Without that, two PMOS wells a tap apart leave a notch of 0.08 um above the edge
+(NW.b), which ``signoff`` drc found on the first 12-track hv_tap.
+
+pSD stops at the side edges. An overhanging pSD would land on the n-tie of a neighbouring
+hv_tap. hv_tap carries a pSD band of its own along the VDD edge, 0.05 um above its n-tie, so
+that the pSD of the cells on either side stays joined across it. Without the band, a tap
+under a PMOS cell of the flipped row meets their pSD corner to corner, which ``signoff``
+abutment reported as pSD.a and pSD.b.
+
+A gap of two or three sites between row-well cells leaves 0.08 um or 0.56 um between the
+overhanging wells and breaks NW.b and TGO.e. One-site ``hv_fill`` closes every such gap.
+
+Cells
+-----
+
+``hv_inv`` is 3 sites wide. The PMOS is centred, and the NMOS sits 0.115 um from the left edge
+so that Y lies on track 2 with landings at x = 0.72 um and 1.20 um, 0.18 um from the NMOS
+source strip. A lies on track 4 with landings at x = 0.24 um and 0.72 um, joined to both gate
+pads by one Metal1 column. The output column runs 0.18 um right of the wider gate pad.
+
+``hv_tap`` is 2 sites wide. Its n-tie Activ lies 0.62 um inside the overhanging NWell on every
+side (NW.e1). Its p-tie Activ keeps 0.215 um from both sides and its pSD encloses it by 0.03 um
+at the sides, so the pSD ends 0.185 um inside the edge. That is 0.30 um from a neighbouring
+hv_inv's NMOS (pSD.d asks 0.18 um) and 0.37 um from the pSD of a second tap beside it (pSD.b
+asks 0.31 um).
+
+Template check
+--------------
+
+``python3 -m andorcheck.rowcheck GDS ...`` runs on every built cell in ``make test`` and on
+every cell of the template study. It fails a cell whose boundary is not one box from the
+origin, whose height is not one or two rows, whose width is not whole sites, whose merged
+NWell runs more than 0.44 um past a side, or whose pSD crosses a side edge. A row-well cell
+must carry its row well over its whole width and overhang, in each of its rows. A clock-well
+cell (``--clock-well NAME``) must be double height with its island inside the inset and the
+edge margin. Its tests are ``tests/test_rowcheck.py``.
 
 Template study
 --------------
 
-The height was decided by placing the device sets of hv_inv, ierl_hv_buf and heerl_hv_buf in
-the 16-track template, with rails, wells, pSD and ThickGateOx but no wiring, and running the
-kit's KLayout DRC on each placement. The device sizes are those of
-``tests/cases/template_study.cdl``. Each placement stands between two ``hv_tap`` cells.
-heerl_hv_buf stands between two hv_inv cells under a flipped row of hv_inv, so that its
-clock-well island meets a VDD well on the left, the right and the top. The study is rerun by
-``make study`` (``andorcheck/study.py``), and ``make test`` runs it in CI, where any violation
-fails the build.
+``make study`` (``andorcheck/study.py``) places device sets in the template with rails, wells,
+pSD and ThickGateOx but no wiring, and runs the kit's KLayout DRC (``run_drc.py``, maximal rule
+set, density off) on each placement. The device sizes are those of
+``tests/cases/template_study.cdl``. Every placement has row-well cells on both sides and, where
+it holds a study cell, rows below and above it in the orientation a block gives them. A
+single-height cell has flipped rows on both sides. The double-height stand-in stands on an R0
+row, so the row below it is flipped and the row above is R0, and both meet it at VSS. Those
+rows hold as many hv_inv as fit, so that NMOS face the island across both edges. NW.b1 and
+NW.b come from the kit's
+connectivity rules, which the runner's printed total leaves out, so the study counts
+violations from the merged report. A placement passes when the rules it violates are exactly
+the expected ones, and the study fails otherwise.
 
-heerl_hv_buf is the tightest case. Its island ends 1.8 um below the top edge, and its PMOS
-fingers of 1.75 um end 0.62 um inside the island, so the island starts at y = 1.93 um. With
-the NMOS Activ starting at 0.35 um, at most 0.96 um of NMOS width fits below it. The study draws
-0.95 um, inside the architecture's bound of 1.0 um or less. The tests in ``tests/test_study.py``
-place 0.96 um and refuse 0.97 um, the next width that Magic draws.
+The double-height heerl_hv_buf stand-in puts four NMOS along each edge, mp1 with the island's
+PC tie in the lower row and mp2 flipped in the upper row, and pins the island's left edge at
+exactly 2.24 um from its left side. The mirrored placement turns the pinned side to the right.
+A copy drawn 5 nm closer must show NW.b1.
 
-.. list-table:: Kit DRC on the study placements, 16 tracks
+.. list-table:: Kit DRC on the study placements, 12 tracks
    :header-rows: 1
 
    * - placement
      - content
-     - violations
+     - expected
+     - found
    * - study_hv_inv
-     - hv_tap, hv_inv, hv_tap
+     - hv_inv between hv_inv, under and over flipped rows
      - none
-   * - study_ierl
-     - hv_tap, the 12 devices of ierl_hv_buf (two PMOS of 2.0 um in the row well), hv_tap
+     - none
+   * - study_ierl_hv_buf
+     - the 12 devices of ierl_hv_buf between hv_inv, under and over flipped rows
+     - none
      - none
    * - study_heerl
-     - hv_tap, hv_inv, the 10 devices of heerl_hv_buf with its island, hv_inv, hv_tap, under a
-       flipped row of hv_inv between taps
+     - the double-height heerl_hv_buf stand-in, island 2.24 um from its left side, between
+       hv_inv in both rows, rows of hv_inv below and above
+     - none
+     - none
+   * - study_heerl_mirrored
+     - the same, mirrored, island 2.24 um from its right side
+     - none
+     - none
+   * - study_heerl_closer
+     - the stand-in with its island 2.235 um from its left side
+     - NW.b1
+     - NW.b1 2
+   * - study_gap2, study_gap3
+     - a 2-site or 3-site gap between hv_inv
+     - NW.b, TGO.e
+     - NW.b 3, TGO.e 1
+   * - study_gap2_filled, study_gap3_filled
+     - the gap filled with hv_fill
+     - none
      - none
 
-The figures come from ``make study`` run on 2026-12-20 with the kit's ``run_drc.py`` (maximal
-rule set, density rules off, KLayout 0.30.8). All three fit, so the height stays at 16 tracks
-and the 18-track fallback was not drawn.
+The template check found every study cell clean except the 5 nm copy, where it reports
+island.inset as it must. These figures come from ``python3 -m andorcheck.study`` on the
+working tree that became the commit adding the 12-track template, with KLayout 0.30.8.
 
-The study leaves out what only wiring would show: the wiring of the power-clocked cells, the
-node-A capacitors of ierl_hv_buf, and their Metal2 and Metal3 clock columns. Those are checked on
-each cell by ``signoff`` once it is drawn.
+The ierl_hv_buf device set needs 39 sites (18.72 um) with its ten NMOS side by side and no
+diffusion shared. A 1.0 um NMOS finger is the tallest that the row holds, so n9 and n10 of
+3.0 um are drawn as three fingers of 1.0 um, not two of 1.5 um. The study leaves out what only
+wiring would show: the node-A capacitors of ierl_hv_buf and the Metal2 and Metal3 clock columns.
+Those are checked on each cell by ``signoff`` once it is drawn.

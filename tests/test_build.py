@@ -32,7 +32,7 @@ def test_inverter_macro(inverter):
     canvas, subckt, _, _ = inverter
     lines = lef.macro_text(canvas, subckt.directions, "cells/hv_inv.cdl").splitlines()
     assert [line for line in lines if line.startswith("  PIN")] == ["  PIN A", "  PIN Y", "  PIN VDD", "  PIN VSS"]
-    assert "  SIZE 2.4 BY 6.72 ;" in lines
+    assert "  SIZE 1.44 BY 5.04 ;" in lines
 
 
 def test_channel_areas_match_schematic(inverter):

@@ -203,7 +203,7 @@ def test_hv_inv_runs(hv_inv):
     # two leakage states, then one run per grid point carrying both edges
     assert runs == 2 + 4
     assert result["runs"] == runs
-    assert result["area_um2"] == pytest.approx(2.4 * 6.72)
+    assert result["area_um2"] == pytest.approx(1.44 * 5.04)
 
 
 def test_leakage_second_simulation(hv_inv, tmp_path):

@@ -129,9 +129,35 @@ def test_pin_label_on_grid():
 def test_frame():
     canvas = Canvas("cell")
     canvas.frame(960)
+    side = template.SIDE_OVERHANG
     assert canvas.region("prBoundary").bbox() == db.Box(0, 0, 960, template.HEIGHT)
+    assert canvas.region("ThickGateOx").bbox() == db.Box(-side, 0, 960 + side, template.HEIGHT)
     assert canvas.region("Metal1").merged().count() == 2
-    assert canvas.region("Metal1").bbox() == db.Box(0, -240, 960, 6960)
+    assert canvas.region("Metal1").bbox() == db.Box(0, -240, 960, 5280)
+
+
+def test_double_height_frame():
+    canvas = Canvas("cell")
+    canvas.frame(960, rows=2)
+    assert canvas.region("prBoundary").bbox() == db.Box(0, 0, 960, 2 * template.HEIGHT)
+    rails = {}
+    for text in canvas.cell.shapes(canvas.layer("Metal1.text")).each():
+        rails.setdefault(text.text_string, []).append(text.text_pos.y)
+    assert {name: sorted(ys) for name, ys in rails.items()} == {"VSS": [0, 10080], "VDD": [5040]}
+
+
+@pytest.mark.parametrize("rows", [0, 3])
+def test_frame_rows_out_of_range(rows):
+    with pytest.raises(LayoutError):
+        Canvas("cell").frame(960, rows=rows)
+
+
+def test_row_well():
+    canvas = Canvas("cell")
+    canvas.row_well(480)
+    side = template.SIDE_OVERHANG
+    assert canvas.region("NWell").bbox() == db.Box(-side, template.WELL_LINE, 480 + side, template.ROW_WELL_TOP)
+    assert canvas.region("pSD").bbox() == db.Box(0, template.PSD_LINE, 480, template.HEIGHT)
 
 
 def test_one_contact_fits():

@@ -5,12 +5,18 @@ import klayout.db as db
 import klayout.rdb as rdb
 import pytest
 
-from andorcheck import cdl, magic, study, template
+from andorcheck import cdl, magic, rowcheck, study, template
 from andorcheck.draw import Canvas, Device, LayoutError
 from support import generate
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+
+HEIGHT = template.HEIGHT
+INSET = template.CLOCK_WELL_INSET
+MARGIN = template.NWELL_PACTIV_MARGIN
+SIDE = study.SIDE_MARGIN
+SITE = template.SITE_WIDTH
 
 RUNNER = """\
 import os
@@ -33,71 +39,164 @@ def placements(tmp_path_factory):
     return found
 
 
-def place(placements, placer, name):
+def place(placements, placer, name, *args):
     subckt, devices = placements[name]
-    return placer(subckt, devices)
+    return placer(subckt, devices, *args)
 
 
 def activ_boxes(canvas):
     return [polygon.bbox() for polygon in canvas.region("Activ").merged().each()]
 
 
+def boundary(canvas):
+    return canvas.region("prBoundary").bbox()
+
+
+def island(canvas):
+    pieces = [polygon.bbox() for polygon in canvas.region("NWell").merged().each()]
+    assert len(pieces) == 1
+    return pieces[0]
+
+
+def nmos_boxes(canvas):
+    return [polygon.bbox() for polygon in (canvas.region("Activ") - canvas.region("NWell")).merged().each()]
+
+
+def labels(cell, layer):
+    found = {}
+    for shape in cell.begin_shapes_rec(layer).each():
+        text = shape.shape().text.transformed(shape.trans())
+        found.setdefault(text.string, []).append(text.y)
+    return {name: sorted(heights) for name, heights in found.items()}
+
+
+def clearance(a, b):
+    return max(a.left - b.right, b.left - a.right, a.bottom - b.top, b.bottom - a.top)
+
+
+# clock well
+
 def test_clock_well_nmos_just_fits(placements):
     canvas = place(placements, study.clock_well, "clock_fit")
-    # island top 6720 - 1800, PMOS 1750 below its 620 margin, island bottom 620 under that
-    assert canvas.region("NWell").merged().bbox().top == 4920
-    assert canvas.region("NWell").merged().bbox().bottom == 1930
-    nmos = canvas.region("Activ") - canvas.region("NWell")
-    assert nmos.bbox().top == 1930 - 620 == template.NMOS_BOTTOM + 960
+    low, high = sorted(nmos_boxes(canvas), key=lambda box: box.bottom)
+    assert (low.bottom, low.top) == (template.NMOS_BOTTOM, template.NMOS_TOP)
+    assert (high.bottom, high.top) == (2 * HEIGHT - template.NMOS_TOP, 2 * HEIGHT - template.NMOS_BOTTOM)
+
+    # both rows at the island's spacing limit
+    well = island(canvas)
+    assert well.bottom - low.top == well.bottom - template.NMOS_TOP == template.NWELL_NACTIV_SPACE
+    assert high.bottom - well.top == template.NWELL_NACTIV_SPACE
 
 
-def test_clock_well_nmos_too_wide(placements):
-    with pytest.raises(LayoutError):
-        place(placements, study.clock_well, "clock_over")
-
-
-def test_clock_well_tallest_pmos_in_either_order(placements):
-    first = place(placements, study.clock_well, "clock_tall_first")
-    last = place(placements, study.clock_well, "clock_tall_last")
-    island = first.region("NWell").merged().bbox()
-    assert island == last.region("NWell").merged().bbox()
-    assert (island.bottom, island.top) == (1930, 4920)
-    for canvas in (first, last):
-        pmos = canvas.region("Activ") & canvas.region("NWell")
-        assert pmos.bbox().top == 4920 - 620
-
-
-@pytest.mark.parametrize("name", ["clock_over_first", "clock_over_last"])
-def test_clock_well_tallest_nmos_in_either_order(placements, name):
-    with pytest.raises(LayoutError):
+@pytest.mark.parametrize("name", ["clock_nmos_over_first", "clock_nmos_over_last"])
+def test_clock_well_nmos_too_wide_in_either_row(placements, name):
+    with pytest.raises(LayoutError, match="NMOS is too wide"):
         place(placements, study.clock_well, name)
 
 
-def test_clock_well_island_inset(placements):
+@pytest.mark.parametrize("name", ["clock_fit", "clock_pmos_fit_first", "clock_pmos_fit_last",
+                                  "clock_one_pmos"])
+def test_clock_well_island_clear_of_edges_and_nmos(placements, name):
+    canvas = place(placements, study.clock_well, name)
+    well = island(canvas)
+    assert well.bottom >= template.CLOCK_WELL_EDGE_MARGIN
+    assert well.top <= 2 * HEIGHT - template.CLOCK_WELL_EDGE_MARGIN
+    nmos = nmos_boxes(canvas)
+    assert len(nmos) == 2
+    for box in nmos:
+        assert clearance(well, box) >= template.NWELL_NACTIV_SPACE
+
+
+def test_clock_well_lone_pmos_sets_island_top(placements):
+    canvas = place(placements, study.clock_well, "clock_one_pmos")
+    assert (island(canvas).bottom, island(canvas).top) == (
+        template.WELL_LINE, template.PMOS_BOTTOM + 1750 + MARGIN)
+
+
+@pytest.mark.parametrize("inset", [INSET, INSET - template.GRID], ids=["template", "closer"])
+def test_clock_well_island_at_inset(placements, inset):
+    canvas = place(placements, study.clock_well, "clock_fit", inset, "clock_named")
+    assert canvas.name == "clock_named"
+    width = boundary(canvas).width()
+    well = island(canvas)
+    assert well.left == inset
+    assert width - well.right >= inset
+
+    # one site narrower would bring the island's right edge inside the inset
+    assert width - SITE - well.right < inset
+
+
+def test_clock_well_spans_two_rows(placements):
     canvas = place(placements, study.clock_well, "clock_fit")
-    width = canvas.region("prBoundary").bbox().width()
-    island = canvas.region("NWell").merged().bbox()
-    assert island.left >= template.CLOCK_WELL_INSET
-    assert island.right <= width - template.CLOCK_WELL_INSET
-    texts = canvas.cell.shapes(canvas.layer("Metal1.text")).each()
-    assert sorted(text.text_string for text in texts) == ["PC", "VDD", "VSS"]
+    assert boundary(canvas) == db.Box(0, 0, boundary(canvas).width(), 2 * HEIGHT)
+    assert boundary(canvas).width() % SITE == 0
+
+
+def test_clock_well_labels(placements):
+    canvas = place(placements, study.clock_well, "clock_fit")
+    found = labels(canvas.cell, canvas.layer("Metal1.text"))
+    assert sorted(found) == ["PC", "VDD", "VSS"]
+    assert found["VSS"] == [0, 2 * HEIGHT]
+    assert found["VDD"] == [HEIGHT]
+    assert island(canvas).bottom < found["PC"][0] < island(canvas).top
+
+
+def test_clock_well_pmos_order_keeps_island(placements):
+    first = place(placements, study.clock_well, "clock_pmos_fit_first")
+    last = place(placements, study.clock_well, "clock_pmos_fit_last")
+    assert island(first) == island(last)
+    assert (island(first).bottom, island(first).top) == (
+        template.WELL_LINE, 2 * HEIGHT - template.WELL_LINE)
+
+
+@pytest.mark.parametrize("name", ["clock_pmos_fit_first", "clock_pmos_fit_last"])
+def test_clock_well_tallest_pmos_fits_in_either_row(placements, name):
+    canvas = place(placements, study.clock_well, name)
+    pmos = (canvas.region("Activ") & canvas.region("NWell")).merged()
+    low = pmos & db.Region(db.Box(0, 0, boundary(canvas).width(), HEIGHT))
+    high = pmos - low
+    assert low.bbox().top <= template.PMOS_TOP
+    assert high.bbox().bottom >= 2 * HEIGHT - template.PMOS_TOP
+    assert template.PMOS_TOP in (low.bbox().top, 2 * HEIGHT - high.bbox().bottom)
+
+    # no island device connects to the mid-line VDD rail, so all other Metal1 keeps M1.b from it
+    rail = db.Box(0, HEIGHT - template.RAIL_WIDTH // 2, boundary(canvas).width(),
+                  HEIGHT + template.RAIL_WIDTH // 2)
+    pieces = [polygon.bbox() for polygon in canvas.region("Metal1").merged().each()]
+    assert rail in pieces
+    for piece in pieces:
+        if piece != rail:
+            assert clearance(piece, rail) >= template.M1_SPACE, piece
+
+
+@pytest.mark.parametrize("name", ["clock_pmos_over_first", "clock_pmos_over_last"])
+def test_clock_well_tallest_pmos_refused_in_either_row(placements, name):
+    with pytest.raises(LayoutError):
+        place(placements, study.clock_well, name)
 
 
 @pytest.mark.parametrize("name", ["clock_no_nmos", "clock_no_pmos"])
 def test_clock_well_missing_device_kind(placements, name):
-    with pytest.raises(LayoutError):
+    with pytest.raises(LayoutError, match="both NMOS and PMOS"):
         place(placements, study.clock_well, name)
 
 
-@pytest.mark.parametrize("name, width", [("row_nmos_wider", 5760), ("row_pmos_wider", 5280)])
+# row well
+
+@pytest.mark.parametrize("name, width", [("row_nmos_wider", 4800), ("row_pmos_wider", 6240)])
 def test_row_well_width_follows_wider_row(placements, name, width):
     _, devices = placements[name]
     assert {device.width for device in devices.values()} == {1130, 1080}
-    # three devices and two 400 nm gaps, 620 nm either side, rounded up to whole sites
+
+    # three NMOS of 1130 nm need 4550 nm, four PMOS of 1080 nm 5880 nm, with the gaps
+    # and both side margins, and the cell rounds up to whole sites
     canvas = place(placements, study.row_well, name)
-    assert canvas.region("prBoundary").bbox() == db.Box(0, 0, width, template.HEIGHT)
-    for box in activ_boxes(canvas):
-        assert box.left >= 620 and box.right <= width - 620
+    assert boundary(canvas) == db.Box(0, 0, width, HEIGHT)
+    boxes = activ_boxes(canvas)
+    assert min(box.left for box in boxes) == SIDE
+    for box in boxes:
+        assert box.left >= SIDE and box.right <= width - SIDE
+    assert max(box.right for box in boxes) > width - SITE - SIDE
 
 
 def test_row_well_nmos_just_fits(placements):
@@ -112,21 +211,35 @@ def test_row_well_pmos_just_fits(placements):
     assert (pmos.bbox().bottom, pmos.bbox().top) == (template.PMOS_BOTTOM, template.PMOS_TOP)
 
 
-@pytest.mark.parametrize("name", ["row_nmos_over", "row_pmos_over"])
-def test_row_well_device_too_wide(placements, name):
-    with pytest.raises(LayoutError):
+@pytest.mark.parametrize("name, kind", [("row_nmos_over", "NMOS"), ("row_pmos_over", "PMOS")])
+def test_row_well_device_too_wide(placements, name, kind):
+    with pytest.raises(LayoutError, match=f"{kind} is too wide"):
         place(placements, study.row_well, name)
 
 
-def cell_of(layout, name, width):
+def test_row_well_narrow_strips_reach_row_bottom(placements):
+    canvas = place(placements, study.row_well, "row_narrow_nmos")
+    narrow = min(nmos_boxes(canvas), key=lambda box: box.height())
+    assert narrow.height() == 300
+    assert narrow.top == template.NMOS_TOP
+    strips = [polygon.bbox() for polygon in canvas.region("Metal1").merged().each()
+              if polygon.bbox().overlaps(narrow)]
+    assert len(strips) == 2
+    for strip in strips:
+        assert strip.bottom == template.NMOS_BOTTOM + template.STRIP_INSET
+
+
+# cell width
+
+def cell_of(layout, name, width, rows=1):
     canvas = Canvas(name, layout)
-    canvas.frame(width)
-    return canvas.cell
+    canvas.frame(width, rows)
+    return canvas
 
 
 def test_width_from_boundary():
     layout = db.Layout()
-    assert study._width(cell_of(layout, "end", 480)) == 480
+    assert study._width(cell_of(layout, "end", 480).cell) == 480
 
 
 def test_width_without_boundary_layer():
@@ -142,47 +255,130 @@ def test_width_without_boundary_beside_bounded_cells():
         study._width(layout.create_cell("bare"))
 
 
-@pytest.mark.parametrize("width, count", [(2880, 2), (2875, 1), (960, 0), (900, 0)])
-def test_fill_row(width, count):
+# filled rows
+
+@pytest.fixture
+def library():
+    layout = db.Layout()
+    cell_of(layout, "hv_tap", 2 * SITE)
+    cell_of(layout, "hv_inv", 3 * SITE)
+    cell_of(layout, "hv_fill", SITE)
+    return layout
+
+
+@pytest.mark.parametrize("width, fills", [(3360, 0), (3840, 1), (4800, 3)])
+def test_filled_pads_with_fill(library, width, fills):
+    row = study._filled(library, ["hv_inv"], width)
+    assert row == ["hv_tap", "hv_inv"] + ["hv_fill"] * fills + ["hv_tap"]
+
+
+def test_filled_counts_slots(library):
+    core = [study.Slot("hv_inv", mirror=True), study.Slot("hv_inv", covered=True)]
+    assert study._filled(library, core, 5280) == ["hv_tap", *core, "hv_fill", "hv_tap"]
+
+
+@pytest.mark.parametrize("width", [3360 - SITE, 3360 - template.GRID, 3360 + template.GRID, 3360 + SITE // 2])
+def test_filled_refuses_misfit(library, width):
+    with pytest.raises(LayoutError):
+        study._filled(library, ["hv_inv"], width)
+
+
+# assembled rows
+
+def places(layout, top):
+    return sorted((layout.cell(instance.cell_index).name, str(instance.trans)) for instance in top.each_inst())
+
+
+def rails_of(top, layout):
+    return {name: set(heights) for name, heights in labels(top, layout.layer(8, 25)).items()}
+
+
+@pytest.fixture
+def parts():
     layout = db.Layout()
     cell_of(layout, "end", 480)
     cell_of(layout, "filler", 960)
-    assert study._fill_row(layout, width, "filler", "end") == ["end"] + ["filler"] * count + ["end"]
+    cell_of(layout, "pair", 960, rows=2)
+    marked = cell_of(layout, "marked", 960)
+    marked.box("Activ", 0, 600, 200, 800)
+    return layout
 
 
-def test_assemble_flips_odd_rows():
-    layout = db.Layout()
-    cell_of(layout, "end", 480)
-    cell_of(layout, "filler", 960)
-    top = study.assemble(layout, "top", [["end", "filler"], ["filler", "end"]])
-    height = template.HEIGHT
-    boundary = layout.layer(189, 4)
-    assert top.bbox_per_layer(boundary) == db.Box(0, 0, 1440, 2 * height)
-    places = sorted((layout.cell(instance.cell_index).name, instance.trans.disp.x, instance.trans.disp.y,
-                     instance.trans.is_mirror()) for instance in top.each_inst())
-    assert places == [("end", 0, 0, False), ("end", 960, 2 * height, True),
-                      ("filler", 0, 2 * height, True), ("filler", 480, 0, False)]
-    rails = {}
-    labels = layout.layer(8, 25)
-    for shape in top.begin_shapes_rec(labels).each():
-        text = shape.shape().text.transformed(shape.trans())
-        rails.setdefault(text.string, set()).add(text.y)
-    assert rails == {"VDD": {height}, "VSS": {0, 2 * height}}
+@pytest.mark.parametrize("flip_first, orientation, rails", [
+    (True, ["m0", "r0"], {"VDD": {0, 2 * HEIGHT}, "VSS": {HEIGHT}}),
+    (False, ["r0", "m0"], {"VSS": {0, 2 * HEIGHT}, "VDD": {HEIGHT}}),
+], ids=["flip-first", "r0-first"])
+def test_assemble_orientation(parts, flip_first, orientation, rails):
+    top = study.assemble(parts, "top", [["end", "filler"], ["filler", "end"]], flip_first)
+    assert top.bbox_per_layer(parts.layer(189, 4)) == db.Box(0, 0, 1440, 2 * HEIGHT)
+    low, high = orientation
+    y_low = HEIGHT if low == "m0" else 0
+    y_high = 2 * HEIGHT if high == "m0" else HEIGHT
+    assert places(parts, top) == sorted([("end", f"{low} 0,{y_low}"), ("filler", f"{low} 480,{y_low}"),
+                                         ("filler", f"{high} 0,{y_high}"), ("end", f"{high} 960,{y_high}")])
+    assert rails_of(top, parts) == rails
 
 
-def test_build(tmp_path, monkeypatch):
-    monkeypatch.chdir(ROOT)
-    gds, tops = study.build(str(tmp_path))
-    assert tops == ["study_hv_inv", "study_ierl", "study_heerl"]
-    layout = db.Layout()
-    layout.read(gds)
-    assert sorted(cell.name for cell in layout.top_cells()) == sorted(tops)
-    boundary = layout.layer(189, 4)
-    heerl = layout.cell("study_heerl").bbox_per_layer(boundary)
-    assert heerl.height() == 2 * template.HEIGHT
-    row = ["hv_tap", "hv_inv", "heerl_hv_buf_study", "hv_inv", "hv_tap"]
-    assert heerl.width() == sum(layout.cell(name).bbox_per_layer(boundary).width() for name in row)
+@pytest.mark.parametrize("flip_first", [True, False], ids=["flipped", "r0"])
+def test_assemble_mirrored_slot(parts, flip_first):
+    plain = study.assemble(parts, "plain", [["marked"]], flip_first)
+    mirrored = study.assemble(parts, "mirrored", [[study.Slot("marked", mirror=True)]], flip_first)
+    boundary_layer, activ = parts.layer(189, 4), parts.layer(1, 0)
+    assert plain.bbox_per_layer(boundary_layer) == mirrored.bbox_per_layer(boundary_layer) == db.Box(0, 0, 960, HEIGHT)
+    y1, y2 = (HEIGHT - 800, HEIGHT - 600) if flip_first else (600, 800)
+    assert plain.bbox_per_layer(activ) == db.Box(0, y1, 200, y2)
+    assert mirrored.bbox_per_layer(activ) == db.Box(760, y1, 960, y2)
 
+
+def test_assemble_empty_sites_advance(parts):
+    top = study.assemble(parts, "top", [["end", study.Slot(sites=2), "end"]], flip_first=False)
+    assert places(parts, top) == [("end", "r0 0,0"), ("end", "r0 1440,0")]
+    assert top.bbox_per_layer(parts.layer(189, 4)).width() == 1920
+
+
+def test_assemble_covered_slot(parts):
+    rows = [["pair", "end"], [study.Slot("pair", covered=True), "end"]]
+    top = study.assemble(parts, "top", rows, flip_first=False)
+    assert places(parts, top) == [("end", f"m0 960,{2 * HEIGHT}"), ("end", "r0 960,0"), ("pair", "r0 0,0")]
+    assert rails_of(top, parts) == {"VSS": {0, 2 * HEIGHT}, "VDD": {HEIGHT}}
+
+
+def test_assemble_double_height_in_r0_row(parts):
+    top = study.assemble(parts, "top", [["end", "end"], ["pair"]], flip_first=True)
+    assert ("pair", f"r0 0,{HEIGHT}") in places(parts, top)
+
+
+def test_assemble_refuses_double_height_in_flipped_row(parts):
+    with pytest.raises(LayoutError, match="flipped row"):
+        study.assemble(parts, "top", [["end", "end"], ["pair"]], flip_first=False)
+
+
+def test_assemble_equal_rows_with_gap(parts):
+    top = study.assemble(parts, "top", [["end", study.Slot(sites=1)], ["filler"]])
+    assert places(parts, top) == [("end", f"m0 0,{HEIGHT}"), ("filler", f"r0 0,{HEIGHT}")]
+
+
+@pytest.mark.parametrize("rows", [[["end"], ["filler"]], [["end", study.Slot(sites=2)], ["filler"]]],
+                         ids=["narrower", "wider"])
+def test_assemble_refuses_unequal_rows(parts, rows):
+    with pytest.raises(LayoutError, match="unequal width"):
+        study.assemble(parts, "top", rows)
+
+
+# judging
+
+@pytest.mark.parametrize("expected, counts, verdict", [
+    (frozenset(), {}, True),
+    (frozenset({"NW.b1"}), {"NW.b1": 3}, True),
+    (frozenset({"NW.b", "TGO.e"}), {"NW.b": 2}, False),
+    (frozenset({"NW.b1"}), {"NW.b1": 1, "M1.b": 1}, False),
+    (frozenset(), {"M1.b": 1}, False),
+], ids=["none", "exact", "missing", "extra", "unexpected"])
+def test_judge(expected, counts, verdict):
+    assert study.judge(expected, counts) is verdict
+
+
+# kit DRC
 
 def report(path, counts):
     database = rdb.ReportDatabase("drc")
@@ -255,6 +451,14 @@ def test_drc_violations(tmp_path, runner):
     assert runner([report(tmp_path / "bad.lyrdb", {"M1.b": 2})], 2, 1) == {"M1.b": 2}
 
 
+@pytest.mark.parametrize("counts, stated", [
+    ({"M1.b": 2, "NW.b1": 1}, 2),
+    ({"NW.b1": 1}, 0),
+], ids=["beside-maximal", "connectivity-only"])
+def test_drc_report_above_stated_total(tmp_path, runner, counts, stated):
+    assert runner([report(tmp_path / "drc.lyrdb", counts)], stated, 1) == counts
+
+
 def test_drc_stale_run_removed(tmp_path, runner):
     stale = tmp_path / "run"
     stale.mkdir()
@@ -264,11 +468,13 @@ def test_drc_stale_run_removed(tmp_path, runner):
 
 @pytest.mark.parametrize("counts, stated, code", [
     ({"M1.b": 2}, 3, 1),
-    ({"M1.b": 2}, 1, 1),
+    ({"M1.a": 0}, 1, 1),
     ({"M1.b": 2}, 2, 0),
+    ({"NW.b1": 1}, 0, 0),
     ({"M1.a": 0}, 0, 1),
     ({"M1.b": 2}, None, 1),
-], ids=["more-stated", "fewer-stated", "passed-with-errors", "failed-run", "no-total"])
+], ids=["more-stated", "stated-over-clean", "passed-with-errors", "passed-with-connectivity",
+        "failed-run", "no-total"])
 def test_drc_runner_and_report_disagree(tmp_path, runner, counts, stated, code):
     with pytest.raises(RuntimeError):
         runner([report(tmp_path / "drc.lyrdb", counts)], stated, code)
@@ -281,20 +487,140 @@ def test_drc_needs_one_report(tmp_path, runner, copies):
         runner([path] * copies, 2, 1)
 
 
-def test_main_fails_on_any_violation(tmp_path, monkeypatch, capsys):
-    found = {"study_a": {}, "study_b": {"M1.b": 2, "Cnt.a": 1}}
-    monkeypatch.setattr(study, "build", lambda out: (str(tmp_path / "study.gds"), list(found)))
-    monkeypatch.setattr(study, "run_drc", lambda gds, top, run_dir: found[top])
-    assert study.main(["--out", str(tmp_path)]) == 1
+# main, on small stand-in cells
+
+CLOCK_WIDTH = 12 * SITE
+IERL_SITES = 20
+STAND_INS = [
+    study.Placement("study_plain", "a clean stand-in", []),
+    study.Placement("study_closer", "a stand-in with NW.b1", [], frozenset({"NW.b1"})),
+]
+
+
+def stand_in_cells(folder, heerl=INSET, close=INSET - template.GRID):
+    cells = {}
+    for name, sites in (("hv_tap", 2), ("hv_inv", 3), ("hv_fill", 1), ("ierl_hv_buf_study", IERL_SITES)):
+        canvas = Canvas(name)
+        canvas.frame(sites * SITE)
+        canvas.row_well(sites * SITE)
+        cells[name] = canvas
+    for name, inset in (("heerl_hv_buf_study", heerl), ("heerl_hv_buf_study_close", close)):
+        canvas = Canvas(name)
+        canvas.frame(CLOCK_WIDTH, rows=2)
+        canvas.box("NWell", inset, template.WELL_LINE, CLOCK_WIDTH - INSET, 2 * HEIGHT - template.WELL_LINE)
+        cells[name] = canvas
+    paths = {}
+    for name, canvas in cells.items():
+        paths[name] = str(folder / f"{name}.gds")
+        canvas.write(paths[name])
+    return paths
+
+
+@pytest.fixture
+def fake_study(tmp_path, monkeypatch):
+    def run(counts, **insets):
+        cells = stand_in_cells(tmp_path, **insets)
+        gds = str(tmp_path / "template_study.gds")
+        monkeypatch.setattr(study, "build", lambda out: (gds, STAND_INS, cells))
+        monkeypatch.setattr(study, "run_drc", lambda gds, top, run_dir: counts[top])
+        return study.main(["--out", str(tmp_path), "--jobs", "2"])
+    return run
+
+
+def test_main_passes_when_as_expected(fake_study, capsys):
+    assert fake_study({"study_plain": {}, "study_closer": {"NW.b1": 2}}) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert "| study_a | none |" in lines
-    assert "| study_b | Cnt.a 1, M1.b 2 |" in lines
+    assert f"ierl_hv_buf device set: {IERL_SITES} sites, 9.60 um wide" in lines
+    for name in ("hv_tap", "hv_inv", "hv_fill", "ierl_hv_buf_study", "heerl_hv_buf_study"):
+        assert f"| {name} | clean |" in lines
+    assert "| heerl_hv_buf_study_close | island.inset |" in lines
+    assert "| study_plain | a clean stand-in | none | none | as expected |" in lines
+    assert "| study_closer | a stand-in with NW.b1 | NW.b1 | NW.b1 2 | as expected |" in lines
 
 
-def test_main_passes_when_clean(tmp_path, monkeypatch):
-    monkeypatch.setattr(study, "build", lambda out: (str(tmp_path / "study.gds"), ["study_a", "study_b"]))
-    monkeypatch.setattr(study, "run_drc", lambda gds, top, run_dir: {})
-    assert study.main(["--out", str(tmp_path)]) == 0
+def test_main_fails_on_rule_in_clean_placement(fake_study, capsys):
+    assert fake_study({"study_plain": {"M1.b": 2, "Cnt.a": 1}, "study_closer": {"NW.b1": 1}}) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert "| study_plain | a clean stand-in | none | Cnt.a 1, M1.b 2 | FAIL |" in lines
+    assert "| study_closer | a stand-in with NW.b1 | NW.b1 | NW.b1 1 | as expected |" in lines
+
+
+def test_main_fails_when_expected_rule_missing(fake_study, capsys):
+    assert fake_study({"study_plain": {}, "study_closer": {}}) == 1
+    assert "| study_closer | a stand-in with NW.b1 | NW.b1 | none | FAIL |" in capsys.readouterr().out.splitlines()
+
+
+def test_main_fails_when_close_cell_at_inset(fake_study, capsys):
+    assert fake_study({"study_plain": {}, "study_closer": {"NW.b1": 1}}, close=INSET) == 1
+    assert "| heerl_hv_buf_study_close | clean (unexpected) |" in capsys.readouterr().out.splitlines()
+
+
+def test_main_fails_when_clock_cell_too_close(fake_study, capsys):
+    assert fake_study({"study_plain": {}, "study_closer": {"NW.b1": 1}}, heerl=INSET - template.GRID) == 1
+    assert "| heerl_hv_buf_study | island.inset (unexpected) |" in capsys.readouterr().out.splitlines()
+
+
+# full build, without the kit DRC
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    gds, found, cells = study.build(str(tmp_path_factory.mktemp("study")))
+    layout = db.Layout()
+    layout.read(gds)
+    return layout, found, cells
+
+
+def test_build_placements(built):
+    layout, found, _ = built
+    assert [placement.name for placement in found] == [
+        "study_hv_inv", "study_ierl_hv_buf", "study_heerl", "study_heerl_mirrored", "study_heerl_closer",
+        "study_gap2", "study_gap2_filled", "study_gap3", "study_gap3_filled"]
+    expected = {placement.name: placement.expected for placement in found}
+    assert expected["study_heerl_closer"] == {"NW.b1"}
+    assert expected["study_gap2"] == expected["study_gap3"] == {"NW.b", "TGO.e"}
+    assert not any(rules for name, rules in expected.items()
+                   if name not in ("study_heerl_closer", "study_gap2", "study_gap3"))
+    assert sorted(cell.name for cell in layout.top_cells()) == sorted(expected)
+
+
+def test_build_cells(built):
+    _, _, cells = built
+    assert sorted(cells) == ["heerl_hv_buf_study", "heerl_hv_buf_study_close", "hv_fill", "hv_inv",
+                             "hv_tap", "ierl_hv_buf_study"]
+    for name, path in cells.items():
+        _, top = rowcheck.read(path)
+        assert top.name == name
+
+
+def test_build_heerl_four_rows(built):
+    layout, _, _ = built
+    box = layout.cell("study_heerl").bbox_per_layer(layout.layer(189, 4))
+    assert box.height() == 4 * HEIGHT
+
+
+def heerl_instances(layout, name):
+    return [instance for instance in layout.cell(name).each_inst()
+            if layout.cell(instance.cell_index).name.startswith("heerl_hv_buf_study")]
+
+
+def test_build_heerl_mirrored(built):
+    layout, _, _ = built
+    (plain,) = heerl_instances(layout, "study_heerl")
+    (mirrored,) = heerl_instances(layout, "study_heerl_mirrored")
+    assert not plain.trans.is_mirror()
+    assert mirrored.trans.is_mirror()
+    assert plain.bbox() == mirrored.bbox()
+
+
+def test_build_heerl_closer(built):
+    layout, _, _ = built
+    (closer,) = heerl_instances(layout, "study_heerl_closer")
+    assert layout.cell(closer.cell_index).name == "heerl_hv_buf_study_close"
+    nwell = layout.layer(31, 0)
+    wells = [layout.cell(name).bbox_per_layer(nwell)
+             for name in ("heerl_hv_buf_study", "heerl_hv_buf_study_close")]
+    assert wells[0].left == INSET
+    assert wells[1].left == wells[0].left - study.CLOSER == INSET - template.GRID
 
 
 def test_undrawable_width_refused(tmp_path):

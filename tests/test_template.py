@@ -3,22 +3,45 @@ import pytest
 from andorcheck import template
 
 
-def test_height_is_sixteen_tracks():
-    assert template.HEIGHT == 16 * 420 == 6720
+def test_height_is_twelve_tracks():
+    assert template.HEIGHT == 12 * 420 == 5040
 
 
 def test_well_line_splits_device_regions():
-    assert template.NMOS_TOP == 2800 - 620 == 2180
-    assert template.PMOS_BOTTOM == 2800 + 620 == 3420
-    assert template.PMOS_TOP == 6720 - 620 == 6100
+    assert template.NMOS_TOP == 1970 - 620 == 1350
+    assert template.PMOS_BOTTOM == 1970 + 620 == 2590
+    # an unconnected PMOS drain strip keeps 180 nm to the VDD rail's lower edge
+    assert template.PMOS_TOP - template.STRIP_INSET == 5040 - 240 - 180
+
+
+def test_row_well_covers_the_tallest_pmos_well():
+    assert template.ROW_WELL_TOP == template.PMOS_TOP + 620 == 5310
+
+
+def test_one_finger_inverter_fits_with_room():
+    # 1.0 um NMOS and 2.0 um PMOS, the sizes the height was chosen for
+    assert template.NMOS_TOP - template.NMOS_BOTTOM == 1000
+    assert template.PMOS_TOP - template.PMOS_BOTTOM - 2000 == 100
+
+
+def test_clock_well_inset_covers_the_overhang():
+    assert template.CLOCK_WELL_INSET == 1800 + template.SIDE_OVERHANG == 2240
+    # the rows beside a double-height cell put NMOS and p-ties 350 nm from the shared edge
+    assert template.CLOCK_WELL_EDGE_MARGIN + template.NMOS_BOTTOM == template.NWELL_NACTIV_SPACE
 
 
 def test_tracks():
     assert template.track_x(0) == 240
     assert template.track_x(4) == 240 + 4 * 480
-    assert template.track_y(16) == template.HEIGHT
-    assert template.clock_track_y("P") == 6 * 420
-    assert template.clock_track_y("Q") == 8 * 420
+    assert template.track_y(12) == template.HEIGHT
+    assert template.clock_track_y("P") == 4 * 420 == 1680
+    assert template.clock_track_y("Q") == 6 * 420 == template.HEIGHT // 2
+
+
+def test_clock_tracks_between_the_device_regions():
+    for name in ("P", "Q"):
+        y = template.clock_track_y(name)
+        assert template.NMOS_TOP < y < template.PMOS_BOTTOM
 
 
 def test_unknown_clock_track():
@@ -40,8 +63,8 @@ def test_partial_or_empty_site(sites):
 
 def test_grid():
     assert template.on_grid(0)
-    assert template.on_grid(6720)
-    assert not template.on_grid(6721)
+    assert template.on_grid(5040)
+    assert not template.on_grid(5041)
     assert template.snap_up(0) == 0
     assert template.snap_up(1) == 5
     assert template.snap_up(5) == 5

@@ -1,45 +1,67 @@
-* device sets for the NWell island of the clock-well placement
+* device sets for the nwell island of the clock-well placement
+* two devices of a kind go one to the lower row and one to the flipped upper row
 
 .SUBCKT clock_fit PC VSS
 *.PININFO PC:B VSS:B
 Mp1 PC PC PC PC sg13_hv_pmos w=3.5u l=0.4u ng=2 m=1
-Mn1 PC PC VSS VSS sg13_hv_nmos w=0.96u l=0.45u ng=1 m=1
+Mp2 PC PC PC PC sg13_hv_pmos w=3.5u l=0.4u ng=2 m=1
+Mn1 PC PC VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
+Mn2 PC PC VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
 .ENDS
 
-.SUBCKT clock_over PC VSS
+.SUBCKT clock_nmos_over_first PC VSS
 *.PININFO PC:B VSS:B
 Mp1 PC PC PC PC sg13_hv_pmos w=3.5u l=0.4u ng=2 m=1
-Mn1 PC PC VSS VSS sg13_hv_nmos w=0.97u l=0.45u ng=1 m=1
-.ENDS
-
-.SUBCKT clock_tall_first PC VSS
-*.PININFO PC:B VSS:B
-Mp1 PC PC PC PC sg13_hv_pmos w=1.75u l=0.4u ng=1 m=1
-Mp2 PC PC PC PC sg13_hv_pmos w=1.5u l=0.4u ng=1 m=1
-Mn1 PC PC VSS VSS sg13_hv_nmos w=0.96u l=0.45u ng=1 m=1
+Mp2 PC PC PC PC sg13_hv_pmos w=3.5u l=0.4u ng=2 m=1
+Mn1 PC PC VSS VSS sg13_hv_nmos w=1.01u l=0.45u ng=1 m=1
 Mn2 PC PC VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 .ENDS
 
-.SUBCKT clock_tall_last PC VSS
+.SUBCKT clock_nmos_over_last PC VSS
+*.PININFO PC:B VSS:B
+Mp1 PC PC PC PC sg13_hv_pmos w=3.5u l=0.4u ng=2 m=1
+Mp2 PC PC PC PC sg13_hv_pmos w=3.5u l=0.4u ng=2 m=1
+Mn1 PC PC VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+Mn2 PC PC VSS VSS sg13_hv_nmos w=1.01u l=0.45u ng=1 m=1
+.ENDS
+
+.SUBCKT clock_pmos_fit_first PC VSS
+*.PININFO PC:B VSS:B
+Mp1 PC PC PC PC sg13_hv_pmos w=2.1u l=0.4u ng=1 m=1
+Mp2 PC PC PC PC sg13_hv_pmos w=1.5u l=0.4u ng=1 m=1
+Mn1 PC PC VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
+Mn2 PC PC VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
+.ENDS
+
+.SUBCKT clock_pmos_fit_last PC VSS
 *.PININFO PC:B VSS:B
 Mp1 PC PC PC PC sg13_hv_pmos w=1.5u l=0.4u ng=1 m=1
-Mp2 PC PC PC PC sg13_hv_pmos w=1.75u l=0.4u ng=1 m=1
-Mn1 PC PC VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
-Mn2 PC PC VSS VSS sg13_hv_nmos w=0.96u l=0.45u ng=1 m=1
+Mp2 PC PC PC PC sg13_hv_pmos w=2.1u l=0.4u ng=1 m=1
+Mn1 PC PC VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
+Mn2 PC PC VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
 .ENDS
 
-.SUBCKT clock_over_first PC VSS
+.SUBCKT clock_pmos_over_first PC VSS
 *.PININFO PC:B VSS:B
-Mp1 PC PC PC PC sg13_hv_pmos w=1.75u l=0.4u ng=1 m=1
-Mn1 PC PC VSS VSS sg13_hv_nmos w=0.97u l=0.45u ng=1 m=1
-Mn2 PC PC VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+Mp1 PC PC PC PC sg13_hv_pmos w=2.11u l=0.4u ng=1 m=1
+Mp2 PC PC PC PC sg13_hv_pmos w=1.5u l=0.4u ng=1 m=1
+Mn1 PC PC VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
+Mn2 PC PC VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
 .ENDS
 
-.SUBCKT clock_over_last PC VSS
+.SUBCKT clock_pmos_over_last PC VSS
+*.PININFO PC:B VSS:B
+Mp1 PC PC PC PC sg13_hv_pmos w=1.5u l=0.4u ng=1 m=1
+Mp2 PC PC PC PC sg13_hv_pmos w=2.11u l=0.4u ng=1 m=1
+Mn1 PC PC VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
+Mn2 PC PC VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
+.ENDS
+
+.SUBCKT clock_one_pmos PC VSS
 *.PININFO PC:B VSS:B
 Mp1 PC PC PC PC sg13_hv_pmos w=1.75u l=0.4u ng=1 m=1
-Mn1 PC PC VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
-Mn2 PC PC VSS VSS sg13_hv_nmos w=0.97u l=0.45u ng=1 m=1
+Mn1 PC PC VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
+Mn2 PC PC VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
 .ENDS
 
 .SUBCKT clock_no_nmos PC

@@ -3,35 +3,29 @@
 .SUBCKT hv_inv_long_pmos A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN0 Y A VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
-MP0 Y A VDD VDD sg13_hv_pmos w=2.0u l=0.5u ng=1 m=1
+MP0 Y A VDD VDD sg13_hv_pmos w=2.0u l=0.46u ng=1 m=1
 .ENDS
 
 .SUBCKT hv_inv_pmos_fit A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN0 Y A VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
-MP0 Y A VDD VDD sg13_hv_pmos w=2.68u l=0.4u ng=1 m=1
+MP0 Y A VDD VDD sg13_hv_pmos w=2.1u l=0.4u ng=1 m=1
 .ENDS
 
 .SUBCKT hv_inv_pmos_over A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN0 Y A VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
-MP0 Y A VDD VDD sg13_hv_pmos w=2.69u l=0.4u ng=1 m=1
-.ENDS
-
-.SUBCKT hv_inv_nmos_fit A Y VDD VSS
-*.PININFO A:I Y:O VDD:B VSS:B
-MN0 Y A VSS VSS sg13_hv_nmos w=1.83u l=0.45u ng=1 m=1
-MP0 Y A VDD VDD sg13_hv_pmos w=2.0u l=0.4u ng=1 m=1
+MP0 Y A VDD VDD sg13_hv_pmos w=2.11u l=0.4u ng=1 m=1
 .ENDS
 
 .SUBCKT hv_inv_nmos_over A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
-MN0 Y A VSS VSS sg13_hv_nmos w=1.84u l=0.45u ng=1 m=1
+MN0 Y A VSS VSS sg13_hv_nmos w=1.01u l=0.45u ng=1 m=1
 MP0 Y A VDD VDD sg13_hv_pmos w=2.0u l=0.4u ng=1 m=1
 .ENDS
 
-.SUBCKT hv_inv_wide_pmos_gate A Y VDD VSS
+.SUBCKT hv_inv_wide_nmos_gate A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
-MN0 Y A VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
-MP0 Y A VDD VDD sg13_hv_pmos w=2.0u l=0.46u ng=1 m=1
+MN0 Y A VSS VSS sg13_hv_nmos w=1.0u l=0.5u ng=1 m=1
+MP0 Y A VDD VDD sg13_hv_pmos w=2.0u l=0.4u ng=1 m=1
 .ENDS

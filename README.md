@@ -18,9 +18,10 @@ Liberty files and the Verilog delays. The committed abstracts in `lef/` and Libe
 
 | command | what it does |
 |---|---|
-| `make` | builds and characterises every cell of the library (GDS, LEF, Liberty and Verilog under `build/`) |
+| `make` | builds every cell of the library, runs the template check on it and characterises it (GDS, LEF, Liberty and Verilog under `build/`) |
+| `make rowcheck` | holds every built cell to the row template: size, side overhang of NWell, pSD at the sides |
 | `make characterise` | extracts the cells and characterises them, with the count of ngspice runs |
-| `make test` | builds, characterises, runs the tests, reruns the template study and runs `signoff run signoff/andorcheck.toml` |
+| `make test` | builds, runs the template check, characterises, runs the tests, reruns the template study and runs `signoff run signoff/andorcheck.toml` |
 | `make study` | places the device sets of the central cells in the template and runs the kit's DRC on them |
 | `make views` | copies the rebuilt LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and `cells/` |
 
@@ -48,7 +49,7 @@ reason, and that list also names every cell, deck, study and fault that is not b
 
 | document | content |
 |---|---|
-| `doc/template.rst` | the row template and the study that fixed its height |
+| `doc/template.rst` | the row template, its check, and the study that fixed its height |
 | `doc/cells.rst` | the cells, how they are characterised, and `hv_inv` beside the kit's inverter |
 | `doc/design_review.rst` | the review of the plan, with the test or run that covers each finding |
 | `doc/ci.rst` | measured time of each CI step and the number of tool runs |
