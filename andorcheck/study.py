@@ -1,5 +1,5 @@
 """Template study: the device sets of the central cells placed in the row template, without wiring,
-among row-well cells and under and over flipped rows, and run through the kit's DRC."""
+among row-well cells with rows below and above, and run through the kit's DRC."""
 
 import argparse
 import concurrent.futures

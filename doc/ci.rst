@@ -10,76 +10,55 @@ minutes on 2 cores, planned to 45.
 Measured steps
 --------------
 
-The times below come from one measurement on 2026-12-20 of commit 0799f99, on a clean clone
-with an empty HOME, on a machine of 8 cores. Every step ran once held to two cores by
-``taskset -c 0,1`` and once on all eight, and then the whole ``.ci/run`` ran the same two ways.
-Tool runs were counted by wrappers on PATH that log each start. Runs that ``signoff`` makes by
-another path are not counted.
+The times below come from one measurement on 2026-12-20 of commit cf33ac1, on a machine of 8
+cores. The whole ``.ci/run`` ran on a clean clone with an empty HOME, held to two cores by
+``taskset -c 0,1``. At the same time each step ran alone on a second clean clone, held to two
+other cores by ``taskset -c 2,3``, so the two runs shared the machine's memory and disks.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - 2 cores
-     - 8 cores
-     - Magic runs
-     - ngspice runs
-     - KLayout runs
-   * - ``make library`` (hv_inv, hv_tap)
-     - 1.0 s
-     - 1.0 s
-     - 1
-     - 0
-     - 0
+     - tool runs
+   * - ``make library`` (hv_inv, hv_tap, hv_fill)
+     - 1 s
+     - 1 Magic run
+   * - ``make rowcheck``
+     - 1 s
+     - none
    * - ``signoff extract``
-     - 2.0 s
-     - 1.7 s
-     - 2
-     - 0
-     - 0
-   * - characterise (2 cells, 2 corners)
-     - 10.0 s
-     - 3.5 s
-     - 0
-     - 56
-     - 0
-   * - pytest (307 tests)
+     - 3 s
+     - inside ``signoff``, not counted
+   * - characterise (3 cells, 2 corners)
+     - 9 s
+     - 58 ngspice runs
+   * - pytest (414 tests)
      - 22 s
-     - 18 s
-     - 11
-     - 38
-     - 0
-   * - ``make study`` (three placements, kit DRC)
-     - 80 s
-     - 120 s
-     - 3
-     - 0
-     - 9
+     - not counted
+   * - ``make study`` (9 placements, kit DRC)
+     - 139 s
+     - 3 Magic runs, 9 kit DRC runs
    * - ``signoff run``
-     - 33 s
-     - 26 s
-     - 2
-     - 8
-     - 6
+     - 31 s
+     - inside ``signoff``, not counted
    * - whole ``.ci/run``
-     - 149 s
-     - 145 s
-     - 19
-     - 102
-     - 15
+     - 203 s
+     - not counted
 
-The study is the longest step, because the kit's DRC runs once per placement on one core, and
-it was slower on eight cores than on two in this measurement. Its time varies between runs of
-the same commit by more than the cores explain. The block and the benches are not built yet,
-so none of their cost is in these figures.
+The study is the longest step. It runs the kit's DRC once per placement on one core each, two
+at a time on two cores. It grew from three placements to nine with the 12-track template,
+because it now holds the mirrored island, the island 5 nm too close, and the gaps with and
+without hv_fill. The earlier measurement of commit 0799f99 gave 149 s for the whole
+``.ci/run`` with three placements. The block and the benches are not built yet, so none of
+their cost is in these figures.
 
 Characterisation
 ----------------
 
-The characteriser makes 28 ngspice runs per corner for the two cells: two leakage states and
-25 grid points of ``hv_inv``, each carrying both edges, and one leakage run of ``hv_tap``.
-Held to two cores it took 5.2 s at tt_3p30V_25C and 4.6 s at ss_3p00V_125C in the step above,
-and 4.8 s at each corner inside the whole ``.ci/run``. That is 0.17 s of wall time per run.
+The characteriser makes 29 ngspice runs per corner for the three cells: two leakage states and
+25 grid points of ``hv_inv``, each carrying both edges, and one leakage run each of ``hv_tap``
+and ``hv_fill``. Held to two cores the 58 runs took 9 s, or 0.16 s of wall time per run.
 
 The projection to the 15 cells of the plan counts runs, not seconds. A static cell costs its
 input states in leakage runs and 25 runs for each side state of each arc.
@@ -102,7 +81,7 @@ input states in leakage runs and 25 runs for each side state of each arc.
    * - total
      - 1,238
 
-Two corners make 2,476 runs, or 7 minutes on 2 cores at 0.17 s a run, against 12 minutes in
+Two corners make 2,476 runs, or 7 minutes on 2 cores at 0.16 s a run, against 12 minutes in
 the plan. The power-clocked cells are not characterised yet. Their runs span power-clock
 periods of up to 200 ns and will take longer than a static cell's, so their share of this
 projection is the least certain.

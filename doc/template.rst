@@ -89,9 +89,10 @@ Cells
 ``hv_inv`` is 3 sites wide. The PMOS is centred, and the NMOS sits 0.115 um from the left edge
 so that Y lies on track 2 with landings at x = 0.72 um and 1.20 um, 0.18 um from the NMOS
 source strip. A lies on track 4 with landings at x = 0.24 um and 0.72 um, joined to both gate
-pads by one Metal1 column. The output column runs 0.18 um right of the wider gate pad.
+pads by one Metal1 column. The output column runs 0.18 um right of whichever gate pad reaches
+further right.
 
-``hv_tap`` is 2 sites wide. Its n-tie Activ lies 0.62 um inside the overhanging NWell on every
+``hv_tap`` is 2 sites wide. Its n-tie Activ lies at least 0.62 um inside the overhanging NWell on every
 side (NW.e1). Its p-tie Activ keeps 0.215 um from both sides and its pSD encloses it by 0.03 um
 at the sides, so the pSD ends 0.185 um inside the edge. That is 0.30 um from a neighbouring
 hv_inv's NMOS (pSD.d asks 0.18 um) and 0.37 um from the pSD of a second tap beside it (pSD.b
@@ -167,8 +168,9 @@ A copy drawn 5 nm closer must show NW.b1.
      - none
 
 The template check found every study cell clean except the 5 nm copy, where it reports
-island.inset as it must. These figures come from ``python3 -m andorcheck.study`` on the
-working tree that became the commit adding the 12-track template, with KLayout 0.30.8.
+island.inset as it must. These figures come from the ``make study`` step of ``.ci/run`` on a
+clean clone of commit cf33ac1, held to two cores, with KLayout 0.30.8. The runner's printed
+total was 0 for study_heerl_closer and 1 for study_gap2, where the report holds 2 and 4.
 
 The ierl_hv_buf device set needs 39 sites (18.72 um) with its ten NMOS side by side and no
 diffusion shared. A 1.0 um NMOS finger is the tallest that the row holds, so n9 and n10 of

@@ -54,25 +54,22 @@ def test_inverter_pins_on_their_tracks(inverters):
     assert template.landings(y.left, y.right, y.bottom, y.top) == [720, 1200]
 
 
-def test_output_bar_clears_the_source_strip(inverters):
-    subckt, devices = inverters["hv_inv"]
+def assert_exactly_spaced(inverters, name, first, second):
+    subckt, devices = inverters[name]
     canvas = cells.hv_inv(subckt, devices)
     _, pins, _ = lef.abstract(canvas, subckt.directions)
-    output = pins["Y"][0][1]
-    ground = pins["VSS"][0][1]
-    assert output.separation_check(ground, cells.M1_SPACE).is_empty()
-    assert not output.separation_check(ground, cells.M1_SPACE + 1).is_empty()
+    one, other = pins[first][0][1], pins[second][0][1]
+    assert one.separation_check(other, cells.M1_SPACE).is_empty()
+    assert not one.separation_check(other, cells.M1_SPACE + 1).is_empty()
+
+
+def test_output_bar_clears_the_source_strip(inverters):
+    assert_exactly_spaced(inverters, "hv_inv", "Y", "VSS")
 
 
 @pytest.mark.parametrize("name", ["hv_inv", "hv_inv_wide_nmos_gate"])
 def test_output_clears_both_gate_pads(inverters, name):
-    subckt, devices = inverters[name]
-    canvas = cells.hv_inv(subckt, devices)
-    _, pins, _ = lef.abstract(canvas, subckt.directions)
-    gate = pins["A"][0][1]
-    output = pins["Y"][0][1]
-    assert gate.separation_check(output, cells.M1_SPACE).is_empty()
-    assert not gate.separation_check(output, cells.M1_SPACE + 1).is_empty()
+    assert_exactly_spaced(inverters, name, "A", "Y")
 
 
 def test_cases_cover_both_pad_orders(inverters):
