@@ -33,20 +33,25 @@ NWELL_PTAP_SPACE = 620
 NWELL_OTHER_NET_SPACE = 1800
 
 # a clock-well island lives in a double-height cell, clear of the neighbours'
-# overhanging VDD wells at its sides and of the NMOS across its top and bottom edges
+# overhanging VDD wells at its sides. Half of NW.b1 at its top and bottom edges keeps
+# two clock-well cells stacked across a VSS edge apart on different clocks, and covers
+# NW.d1 to the NMOS of the next row
 ROWS_MAX = 2
 CLOCK_WELL_INSET = NWELL_OTHER_NET_SPACE + SIDE_OVERHANG
-CLOCK_WELL_EDGE_MARGIN = 270
+CLOCK_WELL_EDGE_MARGIN = NWELL_OTHER_NET_SPACE // 2
 
 NMOS_BOTTOM = 350
 NMOS_TOP = WELL_LINE - NWELL_NACTIV_SPACE
 PMOS_BOTTOM = WELL_LINE + NWELL_PACTIV_MARGIN
 
-# Magic draws source and drain Metal1 70 nm inside Activ, and an unconnected
-# drain must keep M1.b to the VDD rail
+# Magic draws source and drain Metal1 70 nm inside Activ, and an unconnected drain
+# must keep M1.b to the VDD rail. Its PMOS pSD reaches pSD.i1 above Activ, and must
+# stay inside the cell, because at a block's VDD edge the pSD of two neighbours
+# would otherwise poke out 0.24 um apart (pSD.b)
 STRIP_INSET = 70
 M1_SPACE = 180
-PMOS_TOP = HEIGHT - RAIL_WIDTH // 2 - M1_SPACE + STRIP_INSET
+PSD_PFET_GATE_ENCLOSURE = 400
+PMOS_TOP = min(HEIGHT - RAIL_WIDTH // 2 - M1_SPACE + STRIP_INSET, HEIGHT - PSD_PFET_GATE_ENCLOSURE)
 
 # Magic's PMOS carries its own NWell NW.c1 past Activ, which pokes above the VDD
 # edge; the row well runs that far in every cell so that no notch opens between

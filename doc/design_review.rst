@@ -7,6 +7,9 @@ Rows A and B come from a round that read the plan and simulated nothing.
 Both of these cases hold for the plan as far as reading shows, and neither part exists yet, so no simulation was run for either.
 Rows 15 to 20 come from the review of the template's side overhang, and rows 21 to 26 from the review of the 12-track template with a double-height heerl_hv_buf.
 In both, cells were drawn from Magic's devices and the kit's KLayout DRC was run on rows of them, and OpenROAD probes placed and routed the 16-track and then the 12-track cells.
+Rows C to E come from a review of two changes made while the 12-track cells were built: the row well running above the VDD edge, and the pSD band of hv_tap along it.
+That review drew 30 placements of the built cells, a 2.1 µm PMOS variant of hv_inv and a clock-well stand-in, and ran the kit's DRC on each.
+It found no fault caused by either change, and the three faults below elsewhere.
 The last column gives the check that covers a row today or, where nothing is built, the planned check with its key in the pending list.
 
 .. list-table::
@@ -178,7 +181,7 @@ The last column gives the check that covers a row today or, where nothing is bui
    * - 24
      - An island running to 0.10 µm below the double-height cell's top edge meets the next row's NMOS and p-ties 0.35 µm beyond it (NW.d1).
      - minor
-     - The island stays at least 0.27 µm inside the top and bottom edges.
+     - The island stays at least 0.27 µm inside the top and bottom edges, raised to 0.9 µm by row D.
      - ``make study`` with rows of hv_inv below and above the stand-in, whose NMOS face the island across both edges.
        The template check fails an island 5 nm inside that margin (``tests/test_rowcheck.py``).
    * - 25
@@ -193,3 +196,22 @@ The last column gives the check that covers a row today or, where nothing is bui
      - Between the device regions one pin per x range. Y of hv_inv lies on track 2 in the NMOS region.
      - ``signoff`` drc on hv_inv.
        The pin-access deck is not built yet (plan:deck/pin_access).
+   * - C
+     - An hv_tap at x = 0 and at 36 µm in both rows meets the tap pitch, but a clock-well stand-in at x = 0.96 µm cuts the row well.
+       The first PMOS beyond it lies 28.3 µm from the only n-tie in its own well, and the kit's DRC gives LU.a 12 over six hv_inv in two rows.
+     - serious
+     - An hv_tap stands against each side of every clock-well cell, in both of its rows, whatever the pitch (the architecture, section Block).
+       The same rows with a tap against the stand-in's right side are clean.
+     - The routed block's DRC, not built yet (plan:block/central).
+   * - D
+     - Two clock-well stand-ins on R0 rows two apart, at the same x, with islands 0.27 µm inside their edges, leave 0.54 µm between the islands.
+       The kit's DRC gives NW.b 1 with both on PC and NW.b1 2 with PC and PCX.
+     - minor
+     - The island keeps 0.9 µm, half of NW.b1, inside the top and bottom edges of its cell.
+     - The template check fails an island 5 nm inside that margin (``tests/test_rowcheck.py``), and ``tests/test_template.py`` holds the margin to half of NW.b1.
+   * - E
+     - Two abutted cells whose PMOS Activ ends at 4.69 µm, in the top row of a block or the flipped bottom row, carry Magic's pSD 0.05 µm past the VDD edge, and the pokes of neighbours are 0.24 µm apart.
+       The kit's DRC gives pSD.b 2. No drawn cell had a PMOS above 4.59 µm.
+     - minor
+     - PMOS Activ ends at 4.64 µm or lower, so that the pSD of every cell stays inside it.
+     - ``tests/test_template.py`` and the refused 2.06 µm PMOS of ``tests/test_cells.py`` and ``tests/test_study.py``.

@@ -29,7 +29,7 @@ Geometry
      - Metal3, 0.2 um wide, across the whole cell. P on track 4 (y = 1.68 um), Q on track 6
        (y = 2.52 um, the mid-line). In a flipped row P lies 3.36 um above the row's bottom
    * - NWell
-     - from y = 1.97 um to y = 5.31 um, and 0.44 um past the left and right edges, in every
+     - from y = 1.97 um to y = 5.26 um, and 0.44 um past the left and right edges, in every
        row-well cell. Never further past a side
    * - pSD
      - from y = 1.97 um to the top edge, ending exactly at the left and right edges
@@ -39,13 +39,14 @@ Geometry
    * - NMOS Activ
      - y = 0.35 um to 1.35 um
    * - PMOS Activ
-     - y = 2.59 um to 4.69 um, at least 0.18 um from a side edge
+     - y = 2.59 um to 4.64 um, at least 0.18 um from a side edge
    * - clock-well island
      - NWell of a double-height cell, at least 2.24 um from its left and right edges and
-       0.27 um inside its bottom and top edges, tied to PC by its own n-tie
+       0.9 um inside its bottom and top edges, tied to PC by its own n-tie
    * - taps
      - ``hv_tap`` ties NWell to VDD and the substrate to VSS. Every other cell is tapless, and a
-       row carries a tap at least every 36 um (LU.a and LU.b allow 20 um to a tie)
+       row carries a tap at least every 36 um (LU.a and LU.b allow 20 um to a tie). An
+       ``hv_tap`` also stands against each side of every clock-well cell, in both of its rows
    * - fill
      - ``hv_fill``, one site with the row well and rails, fills every gap in a placed row
    * - signal pins
@@ -59,8 +60,18 @@ The device regions are set by the thick-oxide well rules. NWell must enclose P+ 
 0.62 um (NW.c1) and keep 0.62 um from N+ Activ (NW.d1), so the well line at 1.97 um leaves
 exactly 1.0 um of NMOS height above the start at 0.35 um. NMOS Activ starts at 0.35 um because
 Magic draws source and drain Metal1 0.07 um inside Activ, which keeps an unconnected drain
-strip 0.18 um clear of the VSS rail (M1.b). The same margin at the VDD rail ends PMOS Activ at
-4.69 um. A one-finger hv_inv with a 2.0 um PMOS leaves 0.1 um of it unused.
+strip 0.18 um clear of the VSS rail (M1.b). At the top, Magic's PMOS pSD reaches 0.40 um above
+Activ (pSD.i1) and must stay inside the cell, so PMOS Activ ends at 4.64 um. At a block's top
+or bottom edge, where no flipped row covers it, the pSD of two PMOS reaching further would poke
+out of the row 0.24 um apart (pSD.b). A one-finger hv_inv with a 2.0 um PMOS leaves 0.05 um of
+the PMOS region unused.
+
+A clock-well island cuts the row well of both its rows. A tap on the far side of the island
+does not tie the near part, so each side of a clock-well cell needs its own hv_tap in both
+rows, even where the 36 um rule is met (LU.a). The island keeps 0.9 um, half of NW.b1, inside
+its top and bottom edges, so that two clock-well cells stacked on R0 rows two apart keep
+1.8 um between islands on different clocks. That also covers NW.d1 to the NMOS of the next
+row, 0.35 um beyond the edge.
 
 Side overhang
 -------------
@@ -70,7 +81,7 @@ from each side of a 3-site hv_inv, that well runs 0.44 um past the sides, and th
 draws every row-well cell's NWell and ThickGateOx to the same line. A wider overhang would
 break the clock-well inset below, so the template check (``python3 -m andorcheck.rowcheck``)
 fails a row-well cell whose merged NWell runs further. The same PMOS well also reaches
-0.62 um above a 2.1 um PMOS, 0.27 um past the top edge, so the row well runs to 5.31 um in
+0.62 um above a 2.05 um PMOS, 0.22 um past the top edge, so the row well runs to 5.26 um in
 every cell. Without that, two PMOS wells a tap apart leave a notch of 0.08 um above the edge
 (NW.b), which ``signoff`` drc found on the first 12-track hv_tap.
 

@@ -10,24 +10,34 @@ def test_height_is_twelve_tracks():
 def test_well_line_splits_device_regions():
     assert template.NMOS_TOP == 1970 - 620 == 1350
     assert template.PMOS_BOTTOM == 1970 + 620 == 2590
-    # an unconnected PMOS drain strip keeps 180 nm to the VDD rail's lower edge
-    assert template.PMOS_TOP - template.STRIP_INSET == 5040 - 240 - 180
+
+
+def test_pmos_top_keeps_psd_inside_and_drain_clear_of_the_rail():
+    # Magic's PMOS pSD reaches 400 nm above Activ, which binds before the 180 nm
+    # that an unconnected drain strip keeps to the VDD rail's lower edge
+    assert template.PMOS_TOP + 400 == template.HEIGHT
+    assert template.PMOS_TOP - template.STRIP_INSET < 5040 - 240 - 180
 
 
 def test_row_well_covers_the_tallest_pmos_well():
-    assert template.ROW_WELL_TOP == template.PMOS_TOP + 620 == 5310
+    assert template.ROW_WELL_TOP == template.PMOS_TOP + 620 == 5260
 
 
 def test_one_finger_inverter_fits_with_room():
     # 1.0 um NMOS and 2.0 um PMOS, the sizes the height was chosen for
     assert template.NMOS_TOP - template.NMOS_BOTTOM == 1000
-    assert template.PMOS_TOP - template.PMOS_BOTTOM - 2000 == 100
+    assert template.PMOS_TOP - template.PMOS_BOTTOM - 2000 == 50
 
 
 def test_clock_well_inset_covers_the_overhang():
     assert template.CLOCK_WELL_INSET == 1800 + template.SIDE_OVERHANG == 2240
+
+
+def test_clock_well_edge_margin():
+    # two islands stacked across a VSS edge keep NW.b1 between them
+    assert 2 * template.CLOCK_WELL_EDGE_MARGIN == 1800
     # the rows beside a double-height cell put NMOS and p-ties 350 nm from the shared edge
-    assert template.CLOCK_WELL_EDGE_MARGIN + template.NMOS_BOTTOM == template.NWELL_NACTIV_SPACE
+    assert template.CLOCK_WELL_EDGE_MARGIN + template.NMOS_BOTTOM >= template.NWELL_NACTIV_SPACE
 
 
 def test_tracks():

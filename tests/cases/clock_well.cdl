@@ -27,7 +27,7 @@ Mn2 PC PC VSS VSS sg13_hv_nmos w=1.01u l=0.45u ng=1 m=1
 
 .SUBCKT clock_pmos_fit_first PC VSS
 *.PININFO PC:B VSS:B
-Mp1 PC PC PC PC sg13_hv_pmos w=2.1u l=0.4u ng=1 m=1
+Mp1 PC PC PC PC sg13_hv_pmos w=2.05u l=0.4u ng=1 m=1
 Mp2 PC PC PC PC sg13_hv_pmos w=1.5u l=0.4u ng=1 m=1
 Mn1 PC PC VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
 Mn2 PC PC VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
@@ -36,14 +36,14 @@ Mn2 PC PC VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
 .SUBCKT clock_pmos_fit_last PC VSS
 *.PININFO PC:B VSS:B
 Mp1 PC PC PC PC sg13_hv_pmos w=1.5u l=0.4u ng=1 m=1
-Mp2 PC PC PC PC sg13_hv_pmos w=2.1u l=0.4u ng=1 m=1
+Mp2 PC PC PC PC sg13_hv_pmos w=2.05u l=0.4u ng=1 m=1
 Mn1 PC PC VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
 Mn2 PC PC VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
 .ENDS
 
 .SUBCKT clock_pmos_over_first PC VSS
 *.PININFO PC:B VSS:B
-Mp1 PC PC PC PC sg13_hv_pmos w=2.11u l=0.4u ng=1 m=1
+Mp1 PC PC PC PC sg13_hv_pmos w=2.06u l=0.4u ng=1 m=1
 Mp2 PC PC PC PC sg13_hv_pmos w=1.5u l=0.4u ng=1 m=1
 Mn1 PC PC VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
 Mn2 PC PC VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
@@ -52,7 +52,7 @@ Mn2 PC PC VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
 .SUBCKT clock_pmos_over_last PC VSS
 *.PININFO PC:B VSS:B
 Mp1 PC PC PC PC sg13_hv_pmos w=1.5u l=0.4u ng=1 m=1
-Mp2 PC PC PC PC sg13_hv_pmos w=2.11u l=0.4u ng=1 m=1
+Mp2 PC PC PC PC sg13_hv_pmos w=2.06u l=0.4u ng=1 m=1
 Mn1 PC PC VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
 Mn2 PC PC VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
 .ENDS
