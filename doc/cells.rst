@@ -42,7 +42,7 @@ Area
 
 The table sets each cell beside the kit's nearest cell and beside the first template, which
 had 16 tracks and no side overhang. The 12-track areas are the ``CELL.area_um2`` figures of the
-``signoff run`` in ``.ci/run`` on a clean clone of commit cf33ac1.
+``signoff run`` in ``.ci/run`` on a clean clone of commit 0a01348.
 The 16-track areas are the same figures of the ``signoff run`` of commit 003653d. The kit's
 areas are read from its typical Liberty, ``sg13g2_stdcell_typ_1p20V_25C``.
 
@@ -119,7 +119,7 @@ and the ``specify`` blocks of ``cells/*.v``.
      - the ``cell_rise`` and ``cell_fall`` entries of tt_3p30V_25C at 1 ns and 20 fF
 
 No table point was added to the 5-by-5 grid. In the ``signoff run`` of ``.ci/run`` on a clean
-clone of commit cf33ac1, the arcs check compared each edge of ``hv_inv`` at one grid point and
+clone of commit 0a01348, the arcs check compared each edge of ``hv_inv`` at one grid point and
 at three bends, at both corners, and every one lay within its bound.
 
 Comparison with the kit
@@ -168,7 +168,7 @@ taken at a 1 ns input transition and a 20 fF load. Energy is ``rise_power`` plus
      - 6.637
 
 The ``hv_inv`` figures come from the run of ``make views`` that wrote the committed ``lib/``
-files of commit cf33ac1, and the rebuilt check of that commit's clean-clone ``.ci/run`` found
+files of commit 0a01348, and the rebuilt check of that commit's clean-clone ``.ci/run`` found
 them equal to its own characterisation. The delays and energy are grid points of its
 tables, made by the runs ``build/characterise/CORNER/hv_inv/A_Y__1ns_20fF``, the capacitance by
 ``A_Y__1ns_5fF`` and the leakage by ``leakage_A0`` and ``leakage_A1``. The kit's figures are read

@@ -180,7 +180,7 @@ A copy drawn 5 nm closer must show NW.b1.
 
 The template check found every study cell clean except the 5 nm copy, where it reports
 island.inset as it must. These figures come from the ``make study`` step of ``.ci/run`` on a
-clean clone of commit cf33ac1, held to two cores, with KLayout 0.30.8. The runner's printed
+clean clone of commit 0a01348, held to two cores, with KLayout 0.30.8. The runner's printed
 total was 0 for study_heerl_closer and 1 for study_gap2, where the report holds 2 and 4.
 
 The ierl_hv_buf device set needs 39 sites (18.72 um) with its ten NMOS side by side and no
