@@ -46,9 +46,8 @@ other cores by ``taskset -c 2,3``, so the two runs shared the machine's memory a
      - 203 s
      - not counted
 
-The clean-clone ``.ci/run`` of commit 0a01348, which followed with the PMOS region 0.05 um
-lower and no other change in cost, took 215 s held to two cores (2 s install, 213 s
-``make test``).
+The clean-clone ``.ci/run`` of commit 0a01348, which tightened two template limits after the
+measurement above, took 215 s held to two cores (2 s install, 213 s ``make test``).
 
 The study is the longest step. It runs the kit's DRC once per placement on one core each, two
 at a time on two cores. It grew from three placements to nine with the 12-track template,
