@@ -306,9 +306,14 @@ def run_drc(gds, topcell, run_dir, timeout=900):
     # merged report decides and the total only bounds it from below.
     reports = glob.glob(os.path.join(run_dir, "*_full.lyrdb"))
     with open(os.path.join(run_dir, "drc.log")) as log:
-        totals = [line for line in log if "Number of DRC errors for maximum rule set" in line]
+        lines = log.readlines()
+    totals = [line for line in lines if "Number of DRC errors for maximum rule set" in line]
     if len(reports) != 1 or len(totals) != 1:
         raise RuntimeError(f"kit DRC on {topcell} did not finish, see {run_dir}/drc.log")
+
+    # without the connectivity rules a clean report says nothing about the island inset
+    if not any("Executing rule NW.b1" in line for line in lines):
+        raise RuntimeError(f"kit DRC on {topcell} ran without NW.b1, see {run_dir}/drc.log")
     counts = count_violations(reports[0])
     stated = int(totals[0].rsplit(":", 1)[1])
     found = sum(counts.values())

@@ -133,7 +133,7 @@ row, so the row below it is flipped and the row above is R0, and both meet it at
 rows hold as many hv_inv as fit, so that NMOS face the island across both edges. NW.b1 and
 NW.b come from the kit's
 connectivity rules, which the runner's printed total leaves out, so the study counts
-violations from the merged report. A placement passes when the rules it violates are exactly
+violations from the merged report, and a run whose log shows no NW.b1 rule fails. A placement passes when the rules it violates are exactly
 the expected ones, and the study fails otherwise.
 
 The double-height heerl_hv_buf stand-in puts four NMOS along each edge, mp1 with the island's

@@ -26,6 +26,8 @@ import sys
 options = dict(word[2:].split("=", 1) for word in sys.argv[1:] if "=" in word)
 for index, report in enumerate(filter(None, os.environ.get("FAKE_REPORTS", "").split(os.pathsep))):
     shutil.copy(report, os.path.join(options["run_dir"], f"cell_{options['topcell']}_{index}_full.lyrdb"))
+if "FAKE_NO_CONNECTIVITY" not in os.environ:
+    print("Executing rule NW.b1")
 if "FAKE_STATED" in os.environ:
     print("Number of DRC errors for maximum rule set: " + os.environ["FAKE_STATED"])
 sys.exit(int(os.environ.get("FAKE_EXIT", "0")))
@@ -431,7 +433,7 @@ def runner(tmp_path, monkeypatch):
     folder.mkdir(parents=True)
     (folder / "run_drc.py").write_text(RUNNER)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    for name in ("FAKE_REPORTS", "FAKE_STATED", "FAKE_EXIT"):
+    for name in ("FAKE_REPORTS", "FAKE_STATED", "FAKE_EXIT", "FAKE_NO_CONNECTIVITY"):
         monkeypatch.delenv(name, raising=False)
 
     def run(reports, stated, code):
@@ -478,6 +480,12 @@ def test_drc_stale_run_removed(tmp_path, runner):
 def test_drc_runner_and_report_disagree(tmp_path, runner, counts, stated, code):
     with pytest.raises(RuntimeError):
         runner([report(tmp_path / "drc.lyrdb", counts)], stated, code)
+
+
+def test_drc_without_connectivity_rules(tmp_path, runner, monkeypatch):
+    monkeypatch.setenv("FAKE_NO_CONNECTIVITY", "1")
+    with pytest.raises(RuntimeError, match="without NW.b1"):
+        runner([report(tmp_path / "clean.lyrdb", {"M1.a": 0})], 0, 0)
 
 
 @pytest.mark.parametrize("copies", [0, 2])
