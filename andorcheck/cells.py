@@ -2,6 +2,7 @@
 
 from . import template
 from .draw import Canvas, LayoutError
+from .ierl import ierl_hv_buf
 
 M1_SPACE = template.M1_SPACE
 M1_WIDTH_MIN = 160
@@ -130,4 +131,4 @@ def hv_fill(subckt, devices):
     return canvas
 
 
-BUILDERS = {"hv_inv": hv_inv, "hv_tap": hv_tap, "hv_fill": hv_fill}
+BUILDERS = {"hv_inv": hv_inv, "hv_tap": hv_tap, "hv_fill": hv_fill, "ierl_hv_buf": ierl_hv_buf}

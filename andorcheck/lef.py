@@ -4,7 +4,7 @@ import klayout.db as db
 
 from . import template
 
-POWER = {"VDD": "POWER", "VSS": "GROUND"}
+POWER = {"VDD": "POWER", "VSS": "GROUND", "PC": "POWER", "PCN": "POWER", "PCX": "POWER"}
 METALS = ("Metal1", "Metal2", "Metal3")
 CLASSES = {"hv_tap": "CORE WELLTAP", "hv_fill": "CORE SPACER"}
 
