@@ -3,7 +3,8 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-CELLS := hv_inv hv_tap hv_fill
+STATIC_CELLS := hv_inv hv_tap hv_fill
+CELLS := $(STATIC_CELLS) ierl_hv_buf
 CONFIG := signoff/andorcheck.toml
 
 .PHONY: all library rowcheck characterise views study signoff test clean
@@ -18,7 +19,7 @@ rowcheck: library
 
 characterise: library
 	signoff extract $(CONFIG) $(CELLS)
-	$(PYTHON) -m andorcheck.characterise $(CELLS)
+	$(PYTHON) -m andorcheck.characterise $(STATIC_CELLS)
 
 # copy rebuilt abstracts, Liberty and Verilog over the committed ones after a change
 views: characterise

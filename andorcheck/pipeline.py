@@ -189,14 +189,15 @@ def ierl_figures(wave, vdd):
         vss_energies.append(wave.integral(lambda i: clock[i] * current[i], start, end))
     vss_energy = sum(vss_energies)
 
-    # stage 1 evaluates item n while PC rises from 2nT to (2n + 1)T
+    # stage 1 evaluates item n while PC rises from 2nT to (2n + 1)T; a stage that fails
+    # has no delay to give, and its mismatches are reported without one
     delays = {}
     for n in range(1, len(items)):
-        if items[n] and (2 * n + 2) * ramp <= wave.stop:
+        if items[n] and (2 * n + 2) * ramp <= wave.stop and (1, n) not in mismatches:
             clock = crossing(wave, "pc", vdd / 2, 2 * n * ramp, (2 * n + 1) * ramp)
             output = crossing(wave, "x1", vdd / 2, 2 * n * ramp, (2 * n + 2) * ramp)
             delays[n] = output - clock
-    if not delays:
+    if not delays and not mismatches:
         raise PipelineError("stage 1 never evaluates a 1, so no delay is measured")
     total = pc_energy + pcn_energy
     if total <= 0:
@@ -215,7 +216,7 @@ def ierl_figures(wave, vdd):
         "pc_energy_j": pc_energy,
         "vss_share_pct": 100 * vss_energy / total,
         "vss1_energy_j": vss_energies[0],
-        "delay_ps": max(delays.values()) * 1e12,
+        "delay_ps": max(delays.values()) * 1e12 if delays else None,
         "delays": delays,
     }
 
@@ -242,6 +243,8 @@ def static_figures(wave, vdd):
 def measures(log):
     """name = value lines that ngspice's .meas printed."""
     found = {}
+    if not Path(log).is_file():
+        raise PipelineError(f"no ngspice log {log}")
     for line in Path(log).read_text(errors="replace").splitlines():
         match = re.match(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)(\s|$)", line)
         if match:
@@ -265,7 +268,10 @@ def post_ierl(folder, vdd):
     wave = read_wrdata(folder / "pipeline.txt", IERL_VECTORS)
     figures = ierl_figures(wave, vdd)
     meas = measures(folder / "run.log")
-    for name in ("residual_meas_v", "delay_meas_s", "energy_pc_meas_j", "energy_vss1_meas_j"):
+    needed = ["residual_meas_v", "energy_pc_meas_j", "energy_vss1_meas_j"]
+    if 1 in figures["delays"]:
+        needed.append("delay_meas_s")
+    for name in needed:
         if name not in meas:
             raise PipelineError(f"{folder}/run.log has no {name}")
     own = {(stage, n, rail): value for value, stage, n, rail in figures["residual_table"]}
@@ -279,6 +285,8 @@ def post_ierl(folder, vdd):
     _agree("energy of stage 1 to VSS", figures["vss1_energy_j"], meas["energy_vss1_meas_j"],
            relative=ENERGY_AGREEMENT)
     if 1 not in figures["delays"]:
+        if figures["mismatches"]:
+            return figures
         raise PipelineError("item 1 is not a 1, so the delay cannot be checked")
     _agree("delay of stage 1 for item 1", figures["delays"][1], meas["delay_meas_s"],
            absolute=DELAY_AGREEMENT_S)
@@ -324,7 +332,8 @@ def main(argv=None):
         print(f"pipeline: {error}", file=sys.stderr)
         return 1
     for name in names:
-        print(f"{name} = {figures[name]:.6g}")
+        if figures[name] is not None:
+            print(f"{name} = {figures[name]:.6g}")
     return 0
 
 
