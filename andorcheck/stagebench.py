@@ -260,6 +260,26 @@ def flip(setting, deck_path):
     return {f"{name}_fc": value for name, value in charges.items()}
 
 
+# pipeline bench at corners that signoff does not sign off
+
+def own_corner(deck_path, netlist, process, vdd, temp, ramp, folder):
+    """The pipeline bench on the extracted cell at a process, supply and temperature of the
+    project's own choosing, such as the fast corner of the architecture."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise BenchError(f"no extracted netlist {netlist}; run make characterise first")
+    body = Path(deck_path).read_text().split("\n", 1)[1]
+    body = re.sub(r"^\.end\s*$", "", body, flags=re.M)
+    params = f".param vdd={vdd:g} tr={ramp:.6e}"
+    deck = "\n".join([f"* pipeline bench at mos_{process}, {vdd:g} V, {temp:g} C",
+                      f".lib {kit}/libs.tech/ngspice/models/cornerMOShv.lib mos_{process}",
+                      f".temp {temp:g}", ".option seed=1", params,
+                      f".include {netlist.resolve()}", body, params, ".end", ""])
+    run(deck, folder)
+    return pipeline.post_ierl(folder, vdd)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m andorcheck.stagebench")
     parser.add_argument("mode", choices=("constraints", "flip"))

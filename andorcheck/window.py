@@ -159,7 +159,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m andorcheck.window")
     parser.add_argument("--config", default="signoff/andorcheck.toml")
     parser.add_argument("--corners", default="tt_3p30V_25C,ss_3p00V_125C")
-    parser.add_argument("--low", type=float, default=-1.0, help="first step in fF")
+    parser.add_argument("--low", type=float, default=-0.75, help="first step in fF")
     parser.add_argument("--high", type=float, default=1.0, help="last step in fF")
     parser.add_argument("--folder", default="build/signoff/andorcheck.sim.pipeline")
     args = parser.parse_args(argv)
