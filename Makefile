@@ -7,7 +7,7 @@ STATIC_CELLS := hv_inv hv_tap hv_fill
 CELLS := $(STATIC_CELLS) ierl_hv_buf
 CONFIG := signoff/andorcheck.toml
 
-.PHONY: all library rowcheck characterise views study signoff test clean
+.PHONY: all library rowcheck characterise views study window signoff test clean
 
 all: rowcheck characterise
 
@@ -29,6 +29,10 @@ views: characterise
 
 study:
 	$(PYTHON) -m andorcheck.study
+
+# node capacitance window of ierl_hv_buf on the pipeline bench, at both signed-off corners
+window: library
+	$(PYTHON) -m andorcheck.window
 
 signoff: characterise
 	signoff run $(CONFIG)

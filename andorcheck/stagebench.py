@@ -95,8 +95,10 @@ def run(deck, folder):
     (folder / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise BenchError(f"ngspice failed in {folder} (exit {done.returncode})")
+    # a measure that finds no crossing is left to the caller, which asks only for the ones
+    # that a working cell must give
     for line in (done.stdout + done.stderr).splitlines():
-        if re.match(r"^\s*error", line, re.I):
+        if re.match(r"^\s*error", line, re.I) and not re.match(r"^\s*error: measure", line, re.I):
             raise BenchError(f"ngspice in {folder}: {line.strip()}")
     return folder
 

@@ -10,6 +10,10 @@ In both, cells were drawn from Magic's devices and the kit's KLayout DRC was run
 Rows C to E come from a review of two changes made while the 12-track cells were built: the row well running above the VDD edge, and the pSD band of hv_tap along it.
 That review drew 30 placements of the built cells, a 2.1 µm PMOS variant of hv_inv and a clock-well stand-in, and ran the kit's DRC on each.
 It found no fault caused by either change, and the three faults below elsewhere.
+Rows 27 to 30 come from two probes that ran the IERL stage in a four-stage schematic pipeline on the kit's hv models (1,727 ngspice runs), with device currents probed in one recovery.
+Rows F and G come from a review of the drawn ierl_hv_buf and its pipeline bench, given only the specification and a description of the change.
+It made 35 ngspice runs on the extracted cell with the bench's own post-processing, and abutted two cells in KLayout.
+Its third finding, the flip loss, is row 28.
 The last column gives the check that covers a row today or, where nothing is built, the planned check with its key in the pending list.
 
 .. list-table::
@@ -43,14 +47,16 @@ The last column gives the check that covers a row today or, where nothing is bui
      - serious
      - The QA takes the smaller of the capacitive dip and the transient dip and reports the HEERL condition as unmet, as a finding.
        The residual of X is the binding row, and ff remains a project bench (the architecture, section HEERL).
-     - Recovery QA on heerl_hv_buf at tt and ss and the residual rows of the pipeline bench, not built yet (plan:deck/recovery_conditions, plan:bench/pipeline).
+     - Recovery QA on heerl_hv_buf at tt and ss and the residual rows of its pipeline bench, not built yet (plan:deck/recovery_conditions, plan:cell/heerl_hv_buf).
+       The residual rows exist for ierl_hv_buf (row 27).
    * - 4
      - A legal input flip while PC is high sets n4 against n2, and X_N settles at 0.61 V at ss and 0.67 V at tt, above the 10% rail limit of ``logic`` (0.30 V and 0.33 V).
        No sizing of the CVSL blocks of erl_hv_aoi21 avoids it.
      - serious
      - n9 and n10, gated by PCN, are placed in series with the input blocks, so the inputs act only early in the evaluation.
        PC and PCN are declared a legal pair, and PAL-2N and HEERL are driven by ``vectors`` that follow their pipelines (the architecture, sections IERL and Logic model).
-     - ``signoff`` logic on ierl_hv_buf and erl_hv_aoi21 at tt and ss, not built yet (plan:cell/ierl_hv_buf, plan:cell/erl_hv_aoi21).
+     - ``signoff`` logic on ierl_hv_buf and erl_hv_aoi21 at tt and ss.
+       ierl_hv_buf is drawn, but its logic check waits for its power-clocked model (andorcheck:logic:ierl_hv_buf/* in the pending list), and erl_hv_aoi21 is not drawn (plan:cell/erl_hv_aoi21).
    * - 5
      - Node A of IERL works only inside a window of capacitance.
        With nothing added, X stops at 1.34 V at tt and the stage sticks, and with 4 fF at ss or 5 fF at tt a stale node A keeps the stage from flipping.
@@ -58,7 +64,9 @@ The last column gives the check that covers a row today or, where nothing is bui
      - serious
      - Nodes A and B carry a deliberate capacitance to VSS, sized with a four-stage pipeline bench on the extracted netlist whose rows bind at tt and ss.
        The QA reports where node A sits in its window (the architecture, sections IERL and Pipeline bench).
-     - Spec rows of the pipeline bench and the recovery QA, not built yet (plan:bench/pipeline, plan:deck/recovery_conditions).
+     - The binding rows pipeline_match and pipeline_residual of the pipeline bench, at tt and ss and T = 5, 20 and 50 ns on the extracted cell, in every ``signoff run`` (see row 27).
+       The window sweep ``make window`` of commit 78fb023 found the drawn cell working from 0.50 fF less to 0.25 fF more at nodes A and B (doc/cells.rst).
+       The recovery QA is not built yet (plan:deck/recovery_conditions).
    * - 6
      - The heerl_well_to_vdd fault was meant to trip a well-bias rule, but a well at VDD is legal for IERL, so the rule cannot flag it and ``faults`` would fail.
      - serious
@@ -196,6 +204,35 @@ The last column gives the check that covers a row today or, where nothing is bui
      - Between the device regions one pin per x range. Y of hv_inv lies on track 2 in the NMOS region.
      - ``signoff`` drc on hv_inv.
        The pin-access deck is not built yet (plan:deck/pin_access).
+   * - 27
+     - With n9 and n10 at 1.0 µm and n5 and n7 at 0.5 µm, no added node-A capacitance works at ss and T = 5 ns.
+       At 2.35 fF the residual is 0.345 V, and from 2.40 fF the stage no longer flips.
+     - serious
+     - n9 and n10 at 3.0 µm, n5 and n7 at 0.3 µm, and a window of 2.45 to 3.05 fF common to both corners and all three T, with 2.75 fF drawn.
+     - On the extracted cell the window was one 0.25 fF step wide, because wiring adds about 2 fF to node A, 0.6 fF of it to X.
+       n6 and n8 were widened to 2.0 µm, n5 and n7 to 0.6 µm, and the capacitance is drawn as NMOS gate capacitors of 1.0 by 0.68 µm (doc/cells.rst).
+       The binding rows of the pipeline bench pass at tt and ss for T = 5, 20 and 50 ns in ``signoff run``, and ``make window`` of commit 78fb023 gives the window.
+   * - 28
+     - When the data flips, the previous stage evaluates while this stage recovers and PCN is high, so PC drives through n10 and n4 into the low output held by n2.
+       n4 and n2 carried about 350 fC each in one recovery (tt, 20 ns), and the energy per stage per cycle is 154, 428 and 1008 fJ at T = 5, 20 and 50 ns against 108 fJ for a static chain.
+       The plan's energy study expected a 1/T fall.
+     - serious
+     - The loss is a finding that the energy study shows on the extracted cells.
+       ierl_sp_hv_buf, with pull-downs gated by PCN-sampled inputs, is the project's remedy (79 fJ at tt and 20 ns in the schematic pipeline).
+     - The stretch rows of the pipeline bench give the energy per stage per period and its share carried to VSS beside the hv_inv chain, and the flip bench gives the charge of n4, n10 and n2 in one recovery after a flip and after a repeat, at tt and ss and T = 5, 20 and 50 ns (doc/cells.rst).
+       The energy study and ierl_sp_hv_buf are not built yet (plan:study/energy, plan:cell/ierl_sp_hv_buf).
+   * - 29
+     - Node A carries 1.3 to 2.6 fF of device capacitance before the 2.45 to 3.05 fF that the pipeline needs, while the IERL condition allows about 2.7 fF for 20 fF of load.
+       No working cell meets the condition.
+     - serious
+     - The recovery QA reports the IERL condition as a finding and flags a node A outside the window that the pipeline bench measured.
+     - The extracted ierl_hv_buf carries 2.0 fF of wiring at node A before its devices and its gate capacitor, so the drawn cell does not meet the condition either.
+       The recovery QA and the oversized_node_a fault are not built yet (plan:deck/recovery_conditions, plan:fault/oversized_node_a).
+   * - 30
+     - ierl_sp_hv_buf's energy rises from T = 20 to 50 ns, and at tt and T = 100 ns its low output reaches 0.56 V.
+     - minor
+     - Its range of T is stated, and the energy study reports where it fails.
+     - The energy study and ierl_sp_hv_buf, not built yet (plan:study/energy, plan:cell/ierl_sp_hv_buf).
    * - C
      - An hv_tap at x = 0 and at 36 µm in both rows meets the tap pitch, but a clock-well stand-in at x = 0.96 µm cuts the row well.
        The first PMOS beyond it lies 28.3 µm from the only n-tie in its own well, and the kit's DRC gives LU.a 12 over six hv_inv in two rows.
@@ -215,3 +252,19 @@ The last column gives the check that covers a row today or, where nothing is bui
      - minor
      - PMOS Activ ends at 4.64 µm or lower, so that the pSD of every cell stays inside it.
      - ``tests/test_template.py`` and the refused 2.06 µm PMOS of ``tests/test_cells.py`` and ``tests/test_study.py``.
+   * - F
+     - The drawn ierl_hv_buf fails at corners that ``signoff`` does not run.
+       A node A or B left near 1.2 V at the end of a recovery turns n6 or n8 on again in the next evaluation and drives the previous state's rail.
+       With n5 and n7 at 0.3 µm, the pipeline gave 20 wrong outputs at ff (3.3 V, 25 °C, and 3.6 V, −40 °C) at every T, 18 at sf, and 11 at fs and T = 50 ns.
+     - serious
+     - n5 and n7, which discharge the sampled node as PC rises, were widened to 0.6 µm, which lowers the residual at ss and widens the window at tt and ss.
+       The drawn cell still fails at ff and sf for every T and at fs for T = 5 ns, and n5 and n7 at 1.0 µm did not cure ff either.
+       Clearing the sampled nodes before each evaluation would change the circuit of the architecture, so the fix is left to a later issue.
+     - ``tests/test_corners.py`` runs the pipeline bench on the extracted cell at ff_3p60V_m40C, sf_3p30V_25C and fs_3p30V_25C for T = 5, 20 and 50 ns.
+       The seven cases that fail are listed in ``tests/known_misses``.
+   * - G
+     - PC and PCN run across the whole cell on Metal3 tracks P and Q with abutting pins, so two ierl_hv_buf on opposite phases placed side by side join PC to PCN.
+       The kit's DRC and the abutment check pass this, because neither sees nets.
+     - serious
+     - Each row carries one pair of clock nets on P and Q, and every power-clocked instance is moved to a row of its own phase before it is fixed (the architecture, section Block), so opposite phases never share a row.
+     - The routed block with its LVS and check_power_grid, and a case of two opposite phases side by side in the power-clock separation deck, not built yet (plan:block/central, plan:deck/power_clock_separation).
