@@ -107,7 +107,7 @@ def run(deck, folder):
 
 def search_deck(setting, shift):
     vdd, ramp = setting.vdd, setting.ramp
-    stop = (2 * (len(SEARCH_ITEMS) - 1) + 2) * ramp
+    stop = (2 * (len(SEARCH_ITEMS) - 1) + 3) * ramp
     lines = [f"* {CELL} stage under a data shift of {shift:.4e} s",
              f".include {setting.header}",
              f".include {setting.netlist}",

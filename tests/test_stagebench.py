@@ -320,3 +320,11 @@ def test_main_with_garbled_variable(monkeypatch, capsys, name, value):
     set_environment(monkeypatch, **{name: value})
     assert stagebench.main(["constraints"]) != 0
     assert capsys.readouterr().err.startswith("stagebench: ")
+
+
+def test_search_run_covers_last_trough():
+    setting = stagebench.Setting("/tmp", "/tmp/header.spice", "/tmp/cells.spice", 3.3, 50e-9)
+    deck = stagebench.search_deck(setting, 0.0)
+    stop = float(re.search(r"^\.tran \S+ (\S+)$", deck, re.M).group(1))
+    last_trough = (2 * (len(stagebench.SEARCH_ITEMS) - 1) + 2) * setting.ramp
+    assert stop >= last_trough + setting.ramp / 2

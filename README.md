@@ -14,6 +14,12 @@ and `andorcheck.characterise` runs ngspice on it at both signed-off corners and 
 Liberty files and the Verilog delays. The committed abstracts in `lef/` and Liberty files in
 `lib/` must equal the rebuilt ones.
 
+The power-clocked cells are judged on benches in `benches/`, which `signoff run` simulates on
+the extracted netlists at both signed-off corners. The pipeline bench runs four stages of
+ierl_hv_buf on a two-phase sinusoidal power clock and checks every output against the data and
+its residual after recovery; `andorcheck.pipeline` reads its waveforms. `andorcheck.stagebench`
+runs the setup and hold search and the device-current probe of one recovery as command benches.
+
 ## Commands
 
 | command | what it does |
@@ -23,6 +29,7 @@ Liberty files and the Verilog delays. The committed abstracts in `lef/` and Libe
 | `make characterise` | extracts the cells and characterises them, with the count of ngspice runs |
 | `make test` | builds, runs the template check, characterises, runs the tests, reruns the template study and runs `signoff run signoff/andorcheck.toml` |
 | `make study` | places the device sets of the central cells in the template and runs the kit's DRC on them |
+| `make window` | sweeps the node capacitance of ierl_hv_buf on its pipeline bench at both signed-off corners and prints the window in which it works |
 | `make views` | copies the rebuilt LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and `cells/` |
 
 CI runs `.ci/run`, which installs what it needs, calls `make test`, and prints `signoff/pending`
@@ -50,6 +57,6 @@ reason, and that list also names every cell, deck, study and fault that is not b
 | document | content |
 |---|---|
 | `doc/template.rst` | the row template, its check, and the study that fixed its height |
-| `doc/cells.rst` | the cells, how they are characterised, and `hv_inv` beside the kit's inverter |
+| `doc/cells.rst` | the cells, how they are characterised, `hv_inv` beside the kit's inverter, and ierl_hv_buf with its pipeline bench, node-A window and energy |
 | `doc/design_review.rst` | the review of the plan, with the test or run that covers each finding |
 | `doc/ci.rst` | measured time of each CI step and the number of tool runs |
