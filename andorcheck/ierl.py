@@ -1,11 +1,4 @@
-"""Layout of ierl_hv_buf on the 12-track template.
-
-The NMOS row holds, from the left, MCB, MN7, the chain MN8 MN10 MN4, the latch MN2 MN1 under
-MP2 MP1, the chain MN3 MN9 MN6, MN5 and MCA. Each chain shares its diffusion. Strips and gate
-pads rise on Metal2 columns to horizontal Metal1 lines above the NMOS row, where the row well
-holds no other device: NA and NB on track 6, X and X_N on track 8, A and A_N on track 10. PC
-and PCN run on Metal3 tracks P and Q and drop on columns of their own.
-"""
+"""Layout of ierl_hv_buf on the 12-track template."""
 
 from . import template
 from .draw import Canvas, LayoutError
@@ -137,6 +130,10 @@ def _check_region(subckt, devices):
 
 
 def ierl_hv_buf(subckt, devices):
+    """The NMOS row holds, from the left, MCB, MN7, the chain MN8 MN10 MN4, the latch MN2 MN1
+    under MP2 MP1, the chain MN3 MN9 MN6, MN5 and MCA. Strips and gate pads rise on Metal2
+    columns to Metal1 lines in the part of the row well that holds no PMOS: NA and NB on
+    track 6, X and X_N on track 8, A and A_N on track 10."""
     _check_region(subckt, devices)
     dev = {name: devices[subckt.device(name).name] for name in (
         "MP1", "MP2", "MN1", "MN2", "MN3", "MN4", "MN5", "MN6", "MN7", "MN8", "MN9", "MN10",

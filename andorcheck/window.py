@@ -1,9 +1,5 @@
 """Window of node capacitance in which ierl_hv_buf works, swept on its extracted netlist.
-
-The pipeline bench adds cadd at nodes NA and NB of every stage. For each value, every binding
-row of the bench must hold at every corner and ramp time. The window is the run of passing
-values; the drawn cell sits at cadd = 0.
-"""
+The pipeline bench adds cadd at nodes NA and NB of every stage, so the drawn cell sits at 0."""
 
 import argparse
 import csv
@@ -159,6 +155,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m andorcheck.window")
     parser.add_argument("--config", default="signoff/andorcheck.toml")
     parser.add_argument("--corners", default="tt_3p30V_25C,ss_3p00V_125C")
+    # at -1.0 fF the total capacitance of NA nears zero at low voltage, where the gate
+    # capacitor is depleted, and ngspice stops at ss with a time step too small
     parser.add_argument("--low", type=float, default=-0.75, help="first step in fF")
     parser.add_argument("--high", type=float, default=1.0, help="last step in fF")
     parser.add_argument("--folder", default="build/signoff/andorcheck.sim.pipeline")

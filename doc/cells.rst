@@ -1,9 +1,11 @@
 Cells
 =====
 
-The static cells are drawn on the 12-track ``HvSite`` row of the row template and use only
-``sg13_hv_nmos`` and ``sg13_hv_pmos``. Their schematics are the CDL files in ``cells/``, and
-their Liberty and Verilog views are generated from the netlist that ``signoff extract`` writes.
+The cells are drawn on the 12-track ``HvSite`` row of the row template and use only
+``sg13_hv_nmos`` and ``sg13_hv_pmos``. Their schematics are the CDL files in ``cells/``. The
+Liberty and Verilog views of the static cells are generated from the netlist that
+``signoff extract`` writes. The Verilog model of ierl_hv_buf is written by hand and has no
+Liberty yet.
 
 .. list-table::
    :header-rows: 1
@@ -32,6 +34,12 @@ their Liberty and Verilog views are generated from the netlist that ``signoff ex
      - none
      - 1
      - 2.4192 um2
+   * - ``ierl_hv_buf``
+     - X = A, X_N = !A, taken as PC rises and returned while PC falls
+     - A, A_N, X, X_N, PC, PCN, VDD, VSS
+     - 14, listed under ierl_hv_buf below
+     - 40
+     - 96.768 um2
 
 ``hv_tap`` and ``hv_fill`` are written to Liberty with their area and ``dont_touch`` and
 ``dont_use`` only. Their extracted netlists hold no device, and their leakage of 0 pW is the
@@ -69,7 +77,16 @@ areas are read from its typical Liberty, ``sg13g2_stdcell_typ_1p20V_25C``.
      - not drawn
      - ``sg13g2_fill_1``
      - 1.8144 um2
+   * - ``ierl_hv_buf``
+     - 96.768 um2 (40 sites)
+     - not drawn
+     - ``sg13g2_dlhq_1``, the kit's latch, with one output
+     - 30.8448 um2
 
+ierl_hv_buf has no counterpart in the kit. It takes 3.1 times the area of the kit's latch,
+with two outputs, twelve thick-oxide transistors and two gate capacitors. Its area is the
+``ierl_hv_buf.area_um2`` figure of the ``signoff run`` in ``.ci/run`` on a clean clone of
+commit d98442e.
 hv_inv takes 1.33 times the area of ``sg13g2_inv_1``. Both are 0.48 um sites, 3 of them for
 hv_inv and 3 for the kit inverter, and the difference is the height: 5.04 um against 3.78 um.
 
@@ -184,3 +201,395 @@ internal energy at a 1 ns input is forty times the kit's. At a 0.1 ns input the 
 42.4 fJ, so most of the 261.4 fJ is short-circuit current, which flows while the input passes
 between 0.6 V and 2.7 V and both devices conduct. It falls to 118.2 fJ at ss, where the
 thresholds are higher and the supply lower.
+
+ierl_hv_buf
+-----------
+
+ierl_hv_buf is the IERL buffer and inverter of the Tsinghua paper (Power Optimization Methods
+of Energy Recovery Circuits, section 3.1) on the hv devices. It evaluates while its power clock
+PC rises, holds X = A and X_N = !A while PC is high, and returns the charge of the high output
+to PC while PC falls. A stage on the other phase connects its PC pin to the PCN net and its PCN
+pin to the PC net. The PMOS sit in the row well at VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - drain, gate, source
+     - W/L (um)
+     - role
+   * - MP1, MP2
+     - X, X_N, PC and X_N, X, PC
+     - 2.0/0.4
+     - cross-coupled pair from PC, part of both the charge and the recovery path
+   * - MN1, MN2
+     - X, X_N, VSS and X_N, X, VSS
+     - 1.0/0.45
+     - cross-coupled pull-downs that hold the low output
+   * - MN3, MN4
+     - X, A, C3 and X_N, A_N, C4
+     - 1.0/0.45
+     - charge path from PC under the input
+   * - MN9, MN10
+     - C3, PCN, PC and C4, PCN, PC
+     - 3.0/0.45, three fingers
+     - let the input act only while PCN is high
+   * - MN6, MN8
+     - PC, NA, X and PC, NB, X_N
+     - 2.0/0.45, two fingers
+     - recovery path under the sampled node
+   * - MN5, MN7
+     - NA, PC, X and NB, PC, X_N
+     - 0.6/0.45
+     - sample the output onto node A (NA) or B (NB)
+   * - MCA, MCB
+     - VSS, NA, VSS and VSS, NB, VSS
+     - 1.0/0.68
+     - gate capacitors that set nodes A and B inside their window
+
+Two sizes depart from the architecture, each because of a run on the extracted cell, and the
+deliberate capacitance takes another form. MN6 and MN8 are 2.0 um instead of 1.0 um, because
+on the first drawn cell, with 1.0 um, the window of node A was one 0.25 fF step wide. The
+wiring adds about 2.0 fF to node A, 0.6 fF of it to X, which the schematic pipeline of the
+architecture did not have. MN5 and MN7 are 0.6 um instead of 0.3 um, which in the sweeps made
+while the cell was sized lowered the residual at ss and T = 5 ns and widened the window. The
+capacitance is a gate capacitor rather than the ideal 2.75 fF of the architecture, because
+``signoff`` lvs refuses ideal elements. At the 5.6 fF/um2 of the architecture its 0.68 um2 of
+gate are about 3.8 fF in inversion.
+
+Layout
+~~~~~~
+
+The cell is 40 sites wide, 19.20 um by 5.04 um, or 96.768 um2. The NMOS row holds, from the
+left, MCB, MN7, the chain MN8 MN10 MN4 on one diffusion, the latch MN2 MN1 under MP2 MP1, the
+chain MN3 MN9 MN6 and then MN5 and MCA. Every strip and gate pad that leaves its device rises
+on a Metal2 column to a Metal1 line above the NMOS row. Only the latch has PMOS, so the rest of
+the row well carries those lines. PC and PCN run across the cell on Metal3 and reach their
+devices through Metal2 columns that carry no other net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer and track
+     - LEF use
+   * - A, A_N
+     - Metal1, track 10 (4.20 um), A over the right half and A_N over the left
+     - SIGNAL, input
+   * - X, X_N
+     - Metal1, track 8 (3.36 um), X to the right of the latch and X_N to its left
+     - SIGNAL, output
+   * - PC
+     - Metal3, track P (1.68 um), the whole width
+     - POWER
+   * - PCN
+     - Metal3, track Q (2.52 um), the whole width
+     - POWER
+   * - VDD, VSS
+     - Metal1 rails
+     - POWER, GROUND
+
+The signal pins are 0.24 um tall, not 0.26 um, so that lines on tracks two apart keep M1.b.
+They lie above the NMOS row, in the part of the row well that holds no PMOS, so the template's
+rule for pins between the NMOS and PMOS strips (tracks 4 and 5 only) does not apply to them.
+The internal lines of nodes A and B run on track 6. In ``.ci/run`` on a clean clone of commit
+d98442e, ``signoff`` passed ierl_hv_buf in drc, abutment (every pair and flip with hv_inv,
+hv_tap, hv_fill and itself), lvs, pex, lef and original. Its logic, liberty and arcs items
+stand in the pending list, because its power-clocked model and Liberty are the next issue.
+
+Pipeline bench
+~~~~~~~~~~~~~~
+
+``benches/pipeline.sp`` runs four stages on alternating phases (PC, PCN, PC, PCN), with 20 fF
+on every output, on the netlist that ``signoff extract`` writes. The clocks are the two-phase
+sinusoid PC = VDD/2 (1 - cos(pi t/T)) and its complement. The data are 0 1 1 0 0 1 0 1 1 0 0 0,
+one item per clock period, applied as A = d v(PCN) and A_N = (1 - d) v(PCN), as a stage on PCN
+would drive them, and change only where PCN is at 0 V. ``python3 -m andorcheck.pipeline post``
+judges the waveform.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+     - row
+   * - mismatches
+     - outputs that differ from the data at the peak of their own clock, (2n + k) T for item n
+       in stage k; the true rail must be at least 90% of VDD and the false one at most 10%
+     - binding, at most 0
+   * - residual_pct
+     - the highest of both rails of every stage at the trough after each peak, in % of VDD
+     - binding, at most 10
+   * - delay_ps
+     - from PC to X of stage 1 at VDD/2, the greatest over the items that are a 1
+     - stretch
+   * - energy_fj
+     - energy drawn from PC and PCN from 4T to 22T (clock periods 2 to 10), per stage and
+       period
+     - stretch
+   * - vss_share_pct
+     - the part of that energy carried to VSS, taken as the VSS current of each stage times
+       the voltage of its own clock
+     - stretch
+
+The post-processing checks itself against ngspice's own measures in the same run and fails the
+run when they disagree: the residual of X_N of stage 4 at 17T within 2 mV, the delay of item 1
+within 2 ps, and the energy from PC and the energy of stage 1 to VSS within 1%.
+``benches/pipeline_inv.sp`` is the static reference, four hv_inv on VDD with the same data,
+edges of 0.5 ns and 20 fF on every output. Its energy is drawn from VDD over the same window.
+
+Node-A window
+~~~~~~~~~~~~~
+
+``make window`` adds a capacitance cadd at nodes A and B of every stage of the pipeline bench
+and runs it through ``signoff sim`` at both corners and T = 5, 20 and 50 ns. A step works when
+the binding rows hold at all six. The table gives the worst residual in % of VDD, with the
+number of wrong outputs where there are any. The run is that of commit 78fb023, the sizes
+above, and the finer runs below were made on the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cadd (fF)
+     - tt, 5 ns
+     - tt, 20 ns
+     - tt, 50 ns
+     - ss, 5 ns
+     - ss, 20 ns
+     - ss, 50 ns
+     - result
+   * - -0.75
+     - 0.17
+     - 0.01
+     - 0.00
+     - 11.98
+     - 0.04
+     - 0.01
+     - fails
+   * - -0.50
+     - 0.14
+     - 0.01
+     - 0.00
+     - 9.68
+     - 0.04
+     - 0.01
+     - works
+   * - -0.25
+     - 0.13
+     - 0.01
+     - 0.00
+     - 7.65
+     - 0.03
+     - 0.01
+     - works
+   * - +0.00
+     - 0.12
+     - 0.01
+     - 0.00
+     - 5.93
+     - 0.03
+     - 0.01
+     - works
+   * - +0.25
+     - 0.11
+     - 0.01
+     - 0.00
+     - 4.53
+     - 0.03
+     - 0.01
+     - works
+   * - +0.50
+     - 0.10 (12 wrong)
+     - 0.01
+     - 0.00
+     - 3.40
+     - 0.03
+     - 0.00
+     - fails
+   * - +0.75
+     - 1.04 (23 wrong)
+     - 0.01 (11 wrong)
+     - 0.00 (16 wrong)
+     - 2.65 (13 wrong)
+     - 0.02
+     - 0.00
+     - fails
+   * - +1.00
+     - 0.09 (20 wrong)
+     - 0.01 (14 wrong)
+     - 0.00 (20 wrong)
+     - 1.62 (20 wrong)
+     - 0.02
+     - 0.00
+     - fails
+
+The window runs from cadd = -0.50 fF to +0.25 fF in the steps of the sweep. ``signoff sim`` in
+0.05 fF steps at the binding case of each edge put the edges between -0.55 and -0.50 fF (the
+residual at ss and 5 ns: 10.12% and 9.68%) and between +0.40 and +0.45 fF (11 wrong outputs at
+tt and 5 ns at +0.45 fF). The middle of that window lies at about -0.05 fF, so the drawn cell
+sits within one fine step of it. The lower edge is set by the residual at ss and the upper by a
+stale node A that keeps MN6 on while PC rises, as in the architecture. A step of -1.0 fF stops
+ngspice at ss with a time step too small at NA, so the sweep starts at -0.75 fF.
+
+Results
+~~~~~~~
+
+The figures come from the ``signoff run`` of ``.ci/run`` on a clean clone of commit d98442e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, 5 ns
+     - tt, 20 ns
+     - tt, 50 ns
+     - ss, 5 ns
+     - ss, 20 ns
+     - ss, 50 ns
+   * - wrong outputs
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - worst residual (% of VDD)
+     - 0.12
+     - 0.01
+     - 0.00
+     - 5.93
+     - 0.03
+     - 0.01
+   * - delay PC to X (ps)
+     - 1000
+     - 1075
+     - 627
+     - 1368
+     - 2105
+     - 1904
+   * - energy per stage and period (fJ)
+     - 156.7
+     - 385.5
+     - 914.6
+     - 136.7
+     - 166.5
+     - 382.3
+   * - share to VSS (%)
+     - 77.8
+     - 97.0
+     - 99.4
+     - 64.5
+     - 89.7
+     - 97.6
+   * - hv_inv chain, energy per stage and period (fJ)
+     - 89.5
+     - 89.6
+     - 89.5
+     - 71.5
+     - 72.1
+     - 71.8
+
+The energy of ierl_hv_buf grows with T instead of falling as 1/T, and from 20 ns it is several
+times that of the static chain. Almost all of it goes to VSS. The schematic pipeline of the
+architecture gave 154, 428 and 1008 fJ at tt, with other data and the narrower MN5 to MN8. The flip bench
+(``python3 -m andorcheck.stagebench flip``) probes MN4, the three fingers of MN10 and MN2 of
+stage 2 with 0 V sources in a copy of the extracted cell. Between 6T and 7T stage 2 returns a 1
+while stage 1 evaluates the 0 that follows, and between 4T and 5T it returns a 1 that is
+repeated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, 5 ns
+     - tt, 20 ns
+     - tt, 50 ns
+     - ss, 5 ns
+     - ss, 20 ns
+     - ss, 50 ns
+   * - MN4 into X_N after a flip (fC)
+     - 54.4
+     - 364.2
+     - 922.8
+     - 20.5
+     - 149.4
+     - 452.1
+   * - MN10 from PC after a flip (fC)
+     - 26.8
+     - 336.6
+     - 897.0
+     - -3.0
+     - 125.7
+     - 428.4
+   * - MN2 into VSS after a flip (fC)
+     - 39.8
+     - 348.6
+     - 906.9
+     - 8.3
+     - 136.3
+     - 438.4
+   * - MN4 into X_N after a repeat (fC)
+     - 0.09
+     - 0.06
+     - 0.06
+     - 0.10
+     - 0.07
+     - 0.06
+
+After a flip, PC drives through MN10 and MN4 into X_N, which MN2 holds at VSS, for as long as
+the recovery lasts. A 20 fF output at 3.3 V holds 66 fC, so at 20 ns the charge through this
+path is about five times what the load itself returns. After a repeat the path carries almost
+nothing. The bench fails its run unless the charge that MN4 conducts equals that of MN10 within
+10 fC, once the charge that each moves in the repeat is taken off. In the repeat MN10 returns
+about 22 fC to PC at tt and 19 fC at ss as PCN swings its gates. ierl_sp_hv_buf is the
+project's remedy (plan:cell/ierl_sp_hv_buf).
+
+Setup and hold
+~~~~~~~~~~~~~~
+
+``python3 -m andorcheck.stagebench constraints`` shifts the input of the first stage of a
+two-stage chain against its clocks, with data that flip at every item. Setup is the latest
+50% rise of the input before PC starts to rise, hold the earliest 50% fall after it, each found
+by five bisection steps between a working shift and a shift of one ramp, which fails (T/32
+resolution). In the pipeline the input rises T/2 before and falls T/2 after that point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, 5 ns
+     - tt, 20 ns
+     - tt, 50 ns
+     - ss, 5 ns
+     - ss, 20 ns
+     - ss, 50 ns
+   * - setup (ns)
+     - -1.72
+     - -6.88
+     - -18.75
+     - -1.72
+     - -7.50
+     - -18.75
+   * - hold (ns)
+     - 2.34
+     - 9.38
+     - 23.44
+     - 2.34
+     - 8.75
+     - 21.88
+
+The setup is negative: the input may arrive up to about a third of T after PC starts to rise,
+because MN9 and MN10 still conduct while PCN falls. The hold is not: the input must stay
+until 15T/32 after that point at tt and 14T/32 at ss and 20 or 50 ns, while in the pipeline it
+falls at T/2. The margin is one or two bisection steps, and an input that falls T/16 earlier
+than in the pipeline fails at tt. Each figure is the same at both corners to within one step.
+
+Corners beyond sign-off
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_corners.py`` runs the pipeline bench on the extracted cell at the fast corner of
+the architecture (mos_ff, 3.6 V, -40 C) and at the kit's skewed corners mos_sf and mos_fs at
+3.3 V and 25 C. ierl_hv_buf gives wrong outputs at ff and sf at every T and at fs at 5 ns; it
+works at fs at 20 and 50 ns. A node A or B left near 1.2 V after a recovery turns MN6 or MN8
+on again in the next evaluation. These seven cases are listed in ``tests/known_misses`` and in
+row F of the design review.

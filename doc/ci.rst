@@ -49,12 +49,43 @@ other cores by ``taskset -c 2,3``, so the two runs shared the machine's memory a
 The clean-clone ``.ci/run`` of commit 0a01348, which tightened two template limits after the
 measurement above, took 215 s held to two cores (2 s install, 213 s ``make test``).
 
+ierl_hv_buf and its benches
+---------------------------
+
+The clean-clone ``.ci/run`` of commit d98442e, the first with ierl_hv_buf, took 644 s held to
+two cores by ``taskset -c 0,1`` on the same machine (2 s install, 642 s ``make test``). Only the
+figures that the run prints itself were recorded, and the other steps were not timed apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part of ``make test``
+     - 2 cores
+     - tool runs
+   * - characterise (3 static cells, 2 corners)
+     - 8.7 s
+     - 58 ngspice runs
+   * - pytest (646 tests and 7 known misses)
+     - 181 s
+     - 9 ngspice runs of ``tests/test_corners.py``, Magic runs of the layout tests
+   * - ``signoff run``, spec check
+     - 343 s
+     - 96 ngspice runs: 6 each of the pipeline, the hv_inv chain and the flip bench, and 78
+       of the setup and hold search (13 at each corner and T)
+   * - ``signoff run``, logic, arcs, abutment and drc checks
+     - 53 s, 43 s, 43 s and 24 s as printed
+     - inside ``signoff``, not counted
+
+The spec check is now the longest part. Its runs at T = 50 ns simulate 29 ramps of four stages,
+and the setup and hold search makes 13 runs of two stages at each corner and T. The whole run
+stays at 11 minutes of the 45 planned.
+
 The study is the longest step. It runs the kit's DRC once per placement on one core each, two
 at a time on two cores. It grew from three placements to nine with the 12-track template,
 because it now holds the mirrored island, the island 5 nm too close, and the gaps with and
 without hv_fill. The earlier measurement of commit 0799f99 gave 149 s for the whole
-``.ci/run`` with three placements. The block and the benches are not built yet, so none of
-their cost is in these figures.
+``.ci/run`` with three placements. The block and the benches were not built at cf33ac1, so
+none of their cost is in these figures.
 
 Characterisation
 ----------------

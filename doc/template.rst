@@ -187,4 +187,6 @@ The ierl_hv_buf device set needs 39 sites (18.72 um) with its ten NMOS side by s
 diffusion shared. A 1.0 um NMOS finger is the tallest that the row holds, so n9 and n10 of
 3.0 um are drawn as three fingers of 1.0 um, not two of 1.5 um. The study leaves out what only
 wiring would show: the node-A capacitors of ierl_hv_buf and the Metal2 and Metal3 clock columns.
-Those are checked on each cell by ``signoff`` once it is drawn.
+Those are checked on each cell by ``signoff`` once it is drawn. The drawn ierl_hv_buf shares
+diffusion in two chains and carries wider n5 to n8 and two gate capacitors, and takes 40 sites
+(doc/cells.rst).
