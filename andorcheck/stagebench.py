@@ -9,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import pipeline
+from . import pipeline, window
 from .characterise import spiceinit
 
 CELL = "ierl_hv_buf"
@@ -57,11 +57,10 @@ class Setting:
 
 
 def spice_number(text):
-    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    match = re.fullmatch(r"([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)", text.strip())
-    if not match:
-        raise BenchError(f"unreadable value {text!r}")
-    return float(match.group(1)) * scale[match.group(2)]
+    try:
+        return window.number(text)
+    except window.WindowError as error:
+        raise BenchError(str(error)) from None
 
 
 def clocks(setting):
