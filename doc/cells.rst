@@ -344,8 +344,9 @@ Node-A window
 ``make window`` adds a capacitance cadd at nodes A and B of every stage of the pipeline bench
 and runs it through ``signoff sim`` at both corners and T = 5, 20 and 50 ns. A step works when
 the binding rows hold at all six. The table gives the worst residual in % of VDD, with the
-number of wrong outputs where there are any. The run is that of commit 78fb023, the sizes
-above, and the finer runs below were made on the same commit.
+number of wrong outputs where there are any. The run is ``python3 -m andorcheck.window`` on
+commit 78fb023, the sizes above, before ``make window`` existed, and the finer runs below were
+made on the same commit.
 
 .. list-table::
    :header-rows: 1

@@ -65,7 +65,7 @@ The last column gives the check that covers a row today or, where nothing is bui
      - Nodes A and B carry a deliberate capacitance to VSS, sized with a four-stage pipeline bench on the extracted netlist whose rows bind at tt and ss.
        The QA reports where node A sits in its window (the architecture, sections IERL and Pipeline bench).
      - The binding rows pipeline_match and pipeline_residual of the pipeline bench, at tt and ss and T = 5, 20 and 50 ns on the extracted cell, in every ``signoff run`` (see row 27).
-       The window sweep ``make window`` of commit 78fb023 found the drawn cell working from 0.50 fF less to 0.25 fF more at nodes A and B (doc/cells.rst).
+       The window sweep ``python3 -m andorcheck.window`` on commit 78fb023 found the drawn cell working from 0.50 fF less to 0.25 fF more at nodes A and B (doc/cells.rst).
        The recovery QA is not built yet (plan:deck/recovery_conditions).
    * - 6
      - The heerl_well_to_vdd fault was meant to trip a well-bias rule, but a well at VDD is legal for IERL, so the rule cannot flag it and ``faults`` would fail.
@@ -211,7 +211,7 @@ The last column gives the check that covers a row today or, where nothing is bui
      - n9 and n10 at 3.0 µm, n5 and n7 at 0.3 µm, and a window of 2.45 to 3.05 fF common to both corners and all three T, with 2.75 fF drawn.
      - On the extracted cell the window was one 0.25 fF step wide, because wiring adds about 2 fF to node A, 0.6 fF of it to X.
        n6 and n8 were widened to 2.0 µm, n5 and n7 to 0.6 µm, and the capacitance is drawn as NMOS gate capacitors of 1.0 by 0.68 µm (doc/cells.rst).
-       The binding rows of the pipeline bench pass at tt and ss for T = 5, 20 and 50 ns in ``signoff run``, and ``make window`` of commit 78fb023 gives the window.
+       The binding rows of the pipeline bench pass at tt and ss for T = 5, 20 and 50 ns in ``signoff run``, and ``python3 -m andorcheck.window`` on commit 78fb023 gives the window.
    * - 28
      - When the data flips, the previous stage evaluates while this stage recovers and PCN is high, so PC drives through n10 and n4 into the low output held by n2.
        n4 and n2 carried about 350 fC each in one recovery (tt, 20 ns), and the energy per stage per cycle is 154, 428 and 1008 fJ at T = 5, 20 and 50 ns against 108 fJ for a static chain.
