@@ -172,7 +172,10 @@ def constraints(setting, trial=trial):
             raise BenchError(f"the stage still works with the data shifted by {end:.3g} s")
     late = bisect_shift(passes, 0.0, ramp, SEARCH_STEPS)
     early = bisect_shift(passes, 0.0, -ramp, SEARCH_STEPS)
+    # in the pipeline the input crosses 50% T/2 before and T/2 after PC starts to rise, so
+    # the margins are the shifts that the stage survived, as a share of T
     return {"setup_ns": (ramp / 2 - late) * 1e9, "hold_ns": (ramp / 2 + early) * 1e9,
+            "setup_margin_pct": 100 * late / ramp, "hold_margin_pct": -100 * early / ramp,
             "search_runs": count[0]}
 
 
@@ -258,7 +261,9 @@ def flip(setting, deck_path):
     n10 = charges["q_n10_flip"] - charges["q_n10_repeat"]
     if abs(n4 - n10) > CHAIN_AGREEMENT_FC:
         raise BenchError(f"n4 conducted {n4:.1f} fC and n10 {n10:.1f} fC in series")
-    return {f"{name}_fc": value for name, value in charges.items()}
+    figures = {f"{name}_fc": value for name, value in charges.items()}
+    figures["chain_difference_fc"] = abs(n4 - n10)
+    return figures
 
 
 # pipeline bench at corners that signoff does not sign off

@@ -4,7 +4,7 @@ Cells
 The cells are drawn on the 12-track ``HvSite`` row of the row template and use only
 ``sg13_hv_nmos`` and ``sg13_hv_pmos``. Their schematics are the CDL files in ``cells/``. The
 Liberty and Verilog views of the static cells are generated from the netlist that
-``signoff extract`` writes. The Verilog model of ierl_hv_buf is written by hand and has no
+``signoff extract`` writes. The Verilog model of ierl_hv_buf is not generated and has no
 Liberty yet.
 
 .. list-table::
@@ -248,14 +248,15 @@ pin to the PC net. The PMOS sit in the row well at VDD.
      - gate capacitors that set nodes A and B inside their window
 
 Two sizes depart from the architecture, each because of a run on the extracted cell, and the
-deliberate capacitance takes another form. MN6 and MN8 are 2.0 um instead of 1.0 um, because
-on the first drawn cell, with 1.0 um, the window of node A was one 0.25 fF step wide. The
-wiring adds about 2.0 fF to node A, 0.6 fF of it to X, which the schematic pipeline of the
-architecture did not have. MN5 and MN7 are 0.6 um instead of 0.3 um, which in the sweeps made
-while the cell was sized lowered the residual at ss and T = 5 ns and widened the window. The
-capacitance is a gate capacitor rather than the ideal 2.75 fF of the architecture, because
-``signoff`` lvs refuses ideal elements. At the 5.6 fF/um2 of the architecture its 0.68 um2 of
-gate are about 3.8 fF in inversion.
+deliberate capacitance takes another form. MN6 and MN8 are 2.0 um instead of 1.0 um, because on
+the first drawn cell, with 1.0 um, the window of node A was one 0.25 fF step wide. Its wiring
+added 2.0 fF to node A, 0.6 fF of it to X, which the schematic pipeline of the architecture did
+not have. In the drawn cell, as ``signoff extract`` writes it for commit 624f5ae, the wiring of
+node A is 2.48 fF, 0.79 fF of it to X. MN5 and MN7 are 0.6 um instead of 0.3 um, which in the
+sweeps made while the cell was sized lowered the residual at ss and T = 5 ns and widened the
+window. The capacitance is a gate capacitor rather than the ideal 2.75 fF of the architecture,
+because ``signoff`` lvs refuses ideal elements. At the 5.6 fF/um2 of the architecture its 0.68
+um2 of gate are about 3.8 fF in inversion.
 
 Layout
 ~~~~~~
@@ -542,7 +543,8 @@ the recovery lasts. A 20 fF output at 3.3 V holds 66 fC, so at 20 ns the charge 
 path is about five times what the load itself returns. After a repeat the path carries almost
 nothing. The bench fails its run unless the charge that MN4 conducts equals that of MN10 within
 10 fC, once the charge that each moves in the repeat is taken off. In the repeat MN10 returns
-about 22 fC to PC at tt and 19 fC at ss as PCN swings its gates. ierl_sp_hv_buf is the
+about 22 fC to PC at tt and 19 fC at ss as PCN swings its gates. The difference is printed
+and held by a binding row too. ierl_sp_hv_buf is the
 project's remedy (plan:cell/ierl_sp_hv_buf).
 
 Setup and hold
@@ -583,7 +585,9 @@ The setup is negative: the input may arrive up to about a third of T after PC st
 because MN9 and MN10 still conduct while PCN falls. The hold is not: the input must stay
 until 15T/32 after that point at tt and 14T/32 at ss and 20 or 50 ns, while in the pipeline it
 falls at T/2. The margin is one or two bisection steps, and an input that falls T/16 earlier
-than in the pipeline fails at tt. Each figure is the same at both corners to within one step.
+than in the pipeline fails at tt. Each figure is the same at both corners to within one step. The bench also prints
+both margins as a share of T, and binding rows hold each at 0 or more, so a search that does
+not run fails the spec check instead of leaving a stretch row unmeasured.
 
 Corners beyond sign-off
 ~~~~~~~~~~~~~~~~~~~~~~~

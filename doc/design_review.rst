@@ -209,7 +209,7 @@ The last column gives the check that covers a row today or, where nothing is bui
        At 2.35 fF the residual is 0.345 V, and from 2.40 fF the stage no longer flips.
      - serious
      - n9 and n10 at 3.0 µm, n5 and n7 at 0.3 µm, and a window of 2.45 to 3.05 fF common to both corners and all three T, with 2.75 fF drawn.
-     - On the extracted cell the window was one 0.25 fF step wide, because wiring adds about 2 fF to node A, 0.6 fF of it to X.
+     - On the first extracted cell the window was one 0.25 fF step wide, because wiring added 2.0 fF to node A, 0.6 fF of it to X.
        n6 and n8 were widened to 2.0 µm, n5 and n7 to 0.6 µm, and the capacitance is drawn as NMOS gate capacitors of 1.0 by 0.68 µm (doc/cells.rst).
        The binding rows of the pipeline bench pass at tt and ss for T = 5, 20 and 50 ns in ``signoff run``, and ``python3 -m andorcheck.window`` on commit 78fb023 gives the window.
    * - 28
@@ -226,7 +226,7 @@ The last column gives the check that covers a row today or, where nothing is bui
        No working cell meets the condition.
      - serious
      - The recovery QA reports the IERL condition as a finding and flags a node A outside the window that the pipeline bench measured.
-     - The extracted ierl_hv_buf carries 2.0 fF of wiring at node A before its devices and its gate capacitor, so the drawn cell does not meet the condition either.
+     - The extracted ierl_hv_buf of commit 624f5ae carries 2.48 fF of wiring at node A before its devices and its gate capacitor, so the drawn cell does not meet the condition either.
        The recovery QA and the oversized_node_a fault are not built yet (plan:deck/recovery_conditions, plan:fault/oversized_node_a).
    * - 30
      - ierl_sp_hv_buf's energy rises from T = 20 to 50 ns, and at tt and T = 100 ns its low output reaches 0.56 V.

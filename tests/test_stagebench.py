@@ -72,6 +72,10 @@ def test_constraints(tmp_path, low, high):
     assert found["search_runs"] == 3 + 2 * stagebench.SEARCH_STEPS
     assert calls == list(range(1, found["search_runs"] + 1))
 
+    # margins are the survived shifts as a share of T, so they sit just inside the interval
+    assert 0 <= 100 * high / T - found["setup_margin_pct"] < 100 * RESOLUTION / T
+    assert 0 <= -100 * low / T - found["hold_margin_pct"] < 100 * RESOLUTION / T
+
 
 @pytest.mark.parametrize("low, high, message", [
     (0.1 * T, 0.5 * T, "fails with the data of its own pipeline"),
