@@ -7,15 +7,22 @@ STATIC_CELLS := hv_inv hv_tap hv_fill
 CELLS := $(STATIC_CELLS) ierl_hv_buf
 CONFIG := signoff/andorcheck.toml
 
-.PHONY: all library rowcheck characterise views study window signoff test clean
+.PHONY: all library rowcheck decks characterise views study window signoff test clean
 
-all: rowcheck characterise
+all: rowcheck decks characterise
 
 library:
 	$(PYTHON) -m andorcheck.build $(CELLS)
 
 rowcheck: library
 	$(PYTHON) -m andorcheck.rowcheck $(CELLS:%=build/gds/%.gds)
+
+# power-clock separation on every cell, with its clock pins taken from its CDL
+decks: library
+	@status=0; for cell in $(CELLS); do \
+	  $(PYTHON) -m andorcheck.decks power_clock build/gds/$$cell.gds --top $$cell \
+	    --cdl cells/$$cell.cdl --out build/decks/$$cell || status=1; \
+	done; exit $$status
 
 characterise: library
 	signoff extract $(CONFIG) $(CELLS)
@@ -37,7 +44,7 @@ window: library
 signoff: characterise
 	signoff run $(CONFIG)
 
-test: rowcheck characterise
+test: rowcheck decks characterise
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) study
 	signoff run $(CONFIG)

@@ -116,3 +116,8 @@ def landings(x_low, x_high, y_low, y_high):
             found.append(x)
         index += 1
     return found
+
+
+# supply rails and the power clocks with the track that carries each pin
+SUPPLIES = ("VDD", "VSS")
+CLOCK_TRACKS = {"PC": "P", "PCN": "Q", "PCX": "Q"}
