@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 
 from .. import cdl, template
@@ -21,9 +22,9 @@ def _clocks_from(path, cells):
         raise nets.DeckError(f"{path}: --cdl takes one top cell, not {len(cells)}")
     try:
         subckt = cdl.read(path, cells[0])
-    except (OSError, cdl.CdlError) as error:
+    except (OSError, ValueError) as error:
         raise nets.DeckError(f"{path}: {error}") from error
-    return [port for port in subckt.ports if port in template.CLOCK_TRACKS]
+    return [port.upper() for port in subckt.ports if port.upper() in template.CLOCK_TRACKS]
 
 
 def run(args):
@@ -32,14 +33,21 @@ def run(args):
     layout = nets.read(args.gds, names)
     if args.all:
         cells = sorted(cell.name for cell in layout.top_cells())
+        if not cells:
+            raise nets.DeckError(f"{args.gds}: no top cell")
     else:
         cells = args.top
+        if len(set(cells)) != len(cells):
+            raise nets.DeckError(f"{args.gds}: a cell is named twice in --top {' '.join(cells)}")
         for name in cells:
             if not layout.has_cell(name):
                 raise nets.DeckError(f"{args.gds}: no cell {name}")
-    clocks = _clocks_from(args.cdl, cells) if args.cdl else list(args.clocks)
+    clocks = _clocks_from(args.cdl, cells) if args.cdl else [name.upper() for name in args.clocks]
     if len(set(clocks)) != len(clocks):
         raise nets.DeckError(f"{args.gds}: a clock is named twice in {' '.join(clocks)}")
+
+    if os.path.exists(args.out) and not os.path.isdir(args.out):
+        raise nets.DeckError(f"{args.out}: not a folder, so the report cannot be written there")
 
     findings = []
     for name in cells:
@@ -54,7 +62,10 @@ def run(args):
     findings.sort(key=lambda finding: finding.key())
     for finding in findings:
         print(f"- {finding}")
-    markers.write(args.out, deck.DECK, args.gds, cells, clocks, deck.RULES, deck.VALUES, findings)
+    try:
+        markers.write(args.out, deck.DECK, args.gds, cells, clocks, deck.RULES, deck.VALUES, findings)
+    except OSError as error:
+        raise nets.DeckError(f"{args.out}: cannot write the report: {error.strerror}") from error
     print(f"{deck.DECK}: {len(cells)} cell{'s' if len(cells) > 1 else ''}, "
           f"{len(findings)} finding{'s' if len(findings) != 1 else ''}, written to {args.out}")
     return 1 if findings else 0
@@ -71,8 +82,12 @@ def main(argv=None):
     clocks.add_argument("--clocks", nargs="*", metavar="NAME", help="power-clock pins, none for a cell without")
     clocks.add_argument("--cdl", metavar="FILE", help="takes the power-clock pins from the cell's ports")
     parser.add_argument("--out", required=True, metavar="DIR")
+    words = sys.argv[1:] if argv is None else argv
     try:
-        args = parser.parse_args(argv)
+        try:
+            args = parser.parse_args(words)
+        except Refused as error:
+            raise Refused(f"{' '.join(words)}: {error}") from error
         return run(args)
     except (Refused, nets.DeckError) as error:
         print(f"cannot judge: {error}", file=sys.stderr)

@@ -6,6 +6,8 @@ from collections import deque
 
 import klayout.db as db
 
+from .. import template
+
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 CUTS = {
     "Via1": ("Metal1", "Metal2"),
@@ -56,6 +58,8 @@ def read(path, names):
         layout.read(path)
     except RuntimeError as error:
         raise DeckError(f"{path}: unreadable: {str(error).splitlines()[0]}") from error
+    if abs(layout.dbu - template.DBU_UM) > 1e-12:
+        raise DeckError(f"{path}: database unit {layout.dbu:g} um, the deck reads {template.DBU_UM:g} um")
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         if (info.layer, info.datatype) not in names:
@@ -80,8 +84,13 @@ class Nets:
         self.labels = {}
         self.dangling = []
 
+        # filler joins and slits cut, as in the kit's LVS layer definitions
         drawn = {name: self.region(f"{name}.drawing") for name in
-                 ["Activ", "GatPoly", "Cont", "pSD", "NWell"] + METALS + list(CUTS)}
+                 ["Cont", "pSD", "NWell"] + list(CUTS)}
+        for name in ["Activ", "GatPoly"] + METALS:
+            drawn[name] = self.region(f"{name}.drawing") + self.region(f"{name}.filler")
+        for name in METALS:
+            drawn[name] -= self.region(f"{name}.slit")
         diffusion = drawn["Activ"] - drawn["GatPoly"]
         nwell = drawn["NWell"]
         for name in METALS:
@@ -169,8 +178,11 @@ class Nets:
                 if other == node or (self.pins[other] and other < node):
                     continue
                 if self.shapes[node].touches(self.shapes[other]):
-                    place = db.Region(self.shapes[other]).sized(1) & db.Region(self.shapes[node])
-                    self._edge(node, other, place.bbox())
+                    one, two = db.Region(self.shapes[node]), db.Region(self.shapes[other])
+                    place = (one.edges() & two.edges()).bbox()
+                    if place.empty():
+                        place = (one & two.sized(1)).bbox()
+                    self._edge(node, other, place)
 
     def _join_cut(self, cut, layers):
         for node in self._of(cut):
@@ -193,10 +205,12 @@ class Nets:
                 found = [node for node in self._near(layer, db.Box(point, point))
                          if self.shapes[node].inside(point)]
                 found.sort(key=lambda node: (not self.pins[node], node))
+                # SPICE names are not case sensitive
+                name = text.string.upper()
                 if found:
-                    self.labels.setdefault(found[0], []).append((text.string, layer, point))
+                    self.labels.setdefault(found[0], []).append((name, layer, point))
                 else:
-                    self.dangling.append((text.string, layer, point))
+                    self.dangling.append((name, layer, point))
             shapes.next()
 
     def add_label(self, node, name):
@@ -208,6 +222,28 @@ class Nets:
 
     def names(self, nodes):
         return {label[0] for node in nodes for label in self.labels.get(node, ())}
+
+    def shapes_of(self, nodes):
+        """Nodes grouped by the drawn polygon that they share, where pin boxes cut it apart."""
+        nodes = set(nodes)
+        group = {node: node for node in nodes}
+
+        def find(node):
+            while group[node] != node:
+                group[node] = group[group[node]]
+                node = group[node]
+            return node
+
+        for node in sorted(nodes):
+            for other, _, _ in self.edges[node]:
+                if other in nodes and self.layers[other] == self.layers[node]:
+                    one, two = find(node), find(other)
+                    if one != two:
+                        group[max(one, two)] = min(one, two)
+        found = {}
+        for node in sorted(nodes):
+            found.setdefault(find(node), []).append(node)
+        return list(found.values())
 
     def components(self, wells=True):
         """Net number of every node; without wells, an n-tie joins nothing through its well."""
@@ -228,9 +264,11 @@ class Nets:
                     parent[max(one, two)] = min(one, two)
         return [find(node) for node in range(len(parent))]
 
-    def path(self, sources, targets, wells=True):
-        """Shortest chain of nodes from any source to any target, with the place of each step."""
+    def path(self, sources, targets, wells=True, blocked=()):
+        """Shortest chain of nodes from any source to any target that passes no blocked node,
+        with the place of each step."""
         targets = set(targets)
+        blocked = set(blocked) - targets
         previous = {node: None for node in sources}
         queue = deque(sorted(sources))
         while queue:
@@ -245,7 +283,7 @@ class Nets:
             for other, place, well_tie in sorted(self.edges[node], key=lambda edge: edge[0]):
                 if well_tie and not wells:
                     continue
-                if other not in previous:
+                if other not in previous and other not in blocked:
                     previous[other] = (node, place)
                     queue.append(other)
         return None, []

@@ -55,7 +55,7 @@ class Finding:
 
 
 def track_of(clock):
-    track = template.CLOCK_TRACKS.get(clock)
+    track = template.CLOCK_TRACKS.get(clock.upper())
     if track is None:
         known = ", ".join(sorted(template.CLOCK_TRACKS))
         raise DeckError(f"no track for power clock {clock}; the template knows {known}")
@@ -64,44 +64,57 @@ def track_of(clock):
 
 def check(cell, clocks, names):
     """Findings of one cell, sorted, for the power clocks named."""
+    clocks = [clock.upper() for clock in clocks]
     for clock in clocks:
         track_of(clock)
     nets = Nets(cell, names)
     for name, layer, point in nets.dangling:
         raise DeckError(f"{cell.name}: label {name} on {layer}.text at ({_um(point.x):.3f}, "
                         f"{_um(point.y):.3f}) um lies on no {layer}")
-    nets.add_label(nets.substrate, "VSS")
+    labelled = nets.names(nets.labels)
     for clock in clocks:
-        if not nets.named(clock):
+        if clock not in labelled:
             raise DeckError(f"{cell.name}: no label {clock} for a named power clock")
+    for name in sorted(labelled & set(template.CLOCK_TRACKS) - set(clocks)):
+        raise DeckError(f"{cell.name}: label {name} is a power clock of the template but is not named")
+
+    boundary = nets.region("prBoundary.boundary").bbox()
+    if boundary.empty():
+        if clocks:
+            raise DeckError(f"{cell.name}: no prBoundary, so its power-clock pins have no edges to cross")
+        boundary = cell.bbox()
+
+    # the substrate is VSS, and a well that reaches a side of the cell is the row well,
+    # which hv_tap ties to VDD once the cell is placed
+    nets.add_label(nets.substrate, "VSS")
+    for node, layer in enumerate(nets.layers):
+        box = nets.boxes[node]
+        if layer == "NWell" and (box.left <= boundary.left or box.right >= boundary.right):
+            nets.add_label(node, "VDD")
 
     findings = []
 
     def report(rule, net, box, message):
         findings.append(Finding(rule, cell.name, net, box, message))
 
-    boundary = nets.region("prBoundary.boundary").bbox()
-    if boundary.empty():
-        boundary = cell.bbox()
     for clock in clocks:
         _pins(nets, clock, boundary, report)
 
     full = nets.components(wells=True)
-    metal = nets.components(wells=False)
     joined = set()
     for clock in sorted(clocks):
-        own = nets.named(clock)
-        members = [node for node, net in enumerate(full) if net == full[own[0]]]
-        others = sorted(nets.names(members) - {clock})
-        for other in others:
-            if other in clocks:
-                pair = tuple(sorted((clock, other)))
-                if pair in joined:
-                    continue
-                joined.add(pair)
-            _join(nets, metal, clock, other, clocks, report)
-        if not others:
-            _columns(nets, clock, members, report)
+        for net in sorted({full[node] for node in nets.named(clock)}):
+            members = [node for node, number in enumerate(full) if number == net]
+            others = sorted(nets.names(members) - {clock})
+            for other in others:
+                if other in clocks:
+                    pair = (tuple(sorted((clock, other))), net)
+                    if pair in joined:
+                        continue
+                    joined.add(pair)
+                _join(nets, members, clock, other, clocks, report)
+            if not others:
+                _columns(nets, clock, members, report)
     return sorted(findings, key=Finding.key)
 
 
@@ -129,15 +142,25 @@ def _pins(nets, clock, boundary, report):
                                             f"{_um(boundary.left):.3f} to {_um(boundary.right):.3f} um")
 
 
-def _join(nets, metal, clock, other, clocks, report):
-    sources, targets = nets.named(clock), nets.named(other)
-    start, steps = nets.path(sources, targets, wells=False)
+def _join(nets, members, clock, other, clocks, report):
+    """Reports a join only where no third named net lies between the two, so that two clocks
+    strapped to one rail give two PCS.a and no PCS.b."""
+    inside = set(members)
+    sources = [node for node in nets.named(clock) if node in inside]
+    targets = [node for node in nets.named(other) if node in inside]
+    blocked = [node for node in members if nets.names([node]) - {clock, other}]
+    start, steps = nets.path(sources, targets, wells=False, blocked=blocked)
     if start is None:
-        start, steps = nets.path(sources, targets, wells=True)
+        start, steps = nets.path(sources, targets, wells=True, blocked=blocked)
+        if start is None:
+            return
         wells = [node for node, _ in steps if nets.layers[node] == "NWell"]
-        box = nets.boxes[wells[0]] if wells else steps[-1][1]
-        report("PCS.f", clock, box, f"{clock} joins {other} through a clock well")
+        report("PCS.f", clock, nets.boxes[wells[0]], f"{clock} joins {other} through a clock well")
         return
+
+    # both labels on one shape
+    if not steps:
+        steps = [(start, nets.boxes[start])]
     if other in template.SUPPLIES:
         report("PCS.a", clock, steps[-1][1], f"{clock} touches {other}")
     elif other in clocks:
@@ -151,38 +174,44 @@ def _join(nets, metal, clock, other, clocks, report):
 
 
 def _columns(nets, clock, members, report):
+    """Judges each drawn polygon of the clock, whole, where pin boxes cut it into nodes."""
     y = template.clock_track_y(track_of(clock))
     half = template.CLOCK_TRACK_WIDTH // 2
-    members = set(members)
 
     def on_track(node):
         box = nets.boxes[node]
         return box.bottom >= y - half and box.top <= y + half
 
-    tracks = set()
-    for node in sorted(members):
-        if nets.layers[node] != "Metal3":
-            continue
-        if on_track(node):
-            tracks.add(node)
-        else:
-            report("PCS.d", clock, nets.boxes[node], f"{clock} Metal3 leaves its track")
+    def shapes(layer):
+        return nets.shapes_of(node for node in members if nets.layers[node] == layer)
 
-    def neighbours(node, layer):
-        return {other for other, _, _ in nets.edges[node] if nets.layers[other] == layer}
+    def neighbours(group, layer):
+        return {other for node in group for other, _, _ in nets.edges[node]
+                if nets.layers[other] == layer}
+
+    def box(group):
+        found = db.Box()
+        for node in group:
+            found += nets.boxes[node]
+        return found
+
+    # a pin off its track is PCS.c alone, so the clock's own pins count as its track here
+    pins = set(nets.named(clock))
+    tracks = set()
+    for group in shapes("Metal3"):
+        off = [node for node in group if not on_track(node) and node not in pins]
+        if off:
+            report("PCS.d", clock, box(off), f"{clock} Metal3 leaves its track")
+        tracks.update(node for node in group if node not in off)
 
     columns = set()
-    for node in sorted(members):
-        if nets.layers[node] != "Metal2":
-            continue
-        if any(neighbours(via, "Metal3") & tracks for via in neighbours(node, "Via2")):
-            columns.add(node)
+    for group in shapes("Metal2"):
+        if any(neighbours({via}, "Metal3") & tracks for via in neighbours(group, "Via2")):
+            columns.update(group)
         else:
-            report("PCS.d", clock, nets.boxes[node],
+            report("PCS.d", clock, box(group),
                    f"{clock} Metal2 has no Via2 onto its track, so it is no column of its own")
-    for node in sorted(members):
-        if nets.layers[node] != "Metal1":
-            continue
-        if not any(neighbours(via, "Metal2") & columns for via in neighbours(node, "Via1")):
-            report("PCS.d", clock, nets.boxes[node],
+    for group in shapes("Metal1"):
+        if not any(neighbours({via}, "Metal2") & columns for via in neighbours(group, "Via1")):
+            report("PCS.d", clock, box(group),
                    f"{clock} reaches this Metal1 other than through a Via1 from a column of its own")
