@@ -87,6 +87,45 @@ without hv_fill. The earlier measurement of commit 0799f99 gave 149 s for the wh
 ``.ci/run`` with three placements. The block and the benches were not built at cf33ac1, so
 none of their cost is in these figures.
 
+Power-clock separation deck
+---------------------------
+
+``make decks`` runs the deck once per cell, so most of its time is the start of Python and
+KLayout. The deck itself needs about 10 ms for a small cell, which the run over the kit's
+standard cells shows, against about half a minute for the kit's own DRC on one cell. The times
+below were measured on commit 3d2aca0, held to two cores by ``taskset -c 4,5`` while a
+``.ci/run`` used two other cores, and are the middle of three runs. The kit's DRC ran through
+``andorcheck.study.run_drc`` (``run_drc.py --no_density --mp=1``) on the cells built at commit
+f607ade, whose GDS 3d2aca0 left unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - cells
+     - 2 cores
+     - per cell
+   * - ``make decks`` on the library
+     - 4
+     - 4.2 s
+     - 1.0 s, with the start of Python
+   * - deck on every cell of sg13g2_stdcell, no clocks named, ``--all``
+     - 84, all read and clean
+     - 1.3 s
+     - 0.016 s
+   * - kit DRC on ierl_hv_buf
+     - 1
+     - 23.8 s
+     - 23.8 s
+   * - kit DRC on hv_inv
+     - 1
+     - 29.0 s
+     - 29.0 s
+   * - kit DRC on sg13g2_inv_1
+     - 1
+     - 28.8 s
+     - 28.8 s
+
 Characterisation
 ----------------
 

@@ -14,6 +14,8 @@ Rows 27 to 30 come from two probes that ran the IERL stage in a four-stage schem
 Rows F and G come from a review of the drawn ierl_hv_buf and its pipeline bench, given only the specification and a description of the change.
 It made 35 ngspice runs on the extracted cell with the bench's own post-processing, and abutted two cells in KLayout.
 Its third finding, the flip loss, is row 28.
+Rows H and I come from a probe of the first version of the power-clock separation deck, which drew about 30 small layouts and ran the deck on each.
+Its other findings were defects of the deck's code, and each is now a case of ``tests/test_power_clock.py``.
 The last column gives the check that covers a row today or, where nothing is built, the planned check with its key in the pending list.
 
 .. list-table::
@@ -72,7 +74,8 @@ The last column gives the check that covers a row today or, where nothing is bui
      - serious
      - The separate well-bias deck and its fault are dropped.
        Well joins become a rule of the power-clock deck, and the recovery QA evaluates each cell at its own well bias (the architecture, section Decks).
-     - Cases of the power-clock separation deck and the recovery QA, not built yet (plan:deck/power_clock_separation, plan:deck/recovery_conditions).
+     - The PCS.f cases of the power-clock separation deck in ``tests/test_power_clock.py``: a clock well on a VDD well, a clock well tied to two clocks, and a clock tie in a row well fail, and a clock well 5 nm from a VDD well passes.
+       The recovery QA is not built yet (plan:deck/recovery_conditions).
    * - 7
      - A second \|Vtp\| criterion at maximum gm/Id gives 0.2 to 0.37 V where a clean device has 0.59 to 0.64 V, two to three times too low, so the cross-check fails on correct data.
      - serious
@@ -267,4 +270,17 @@ The last column gives the check that covers a row today or, where nothing is bui
        The kit's DRC and the abutment check pass this, because neither sees nets.
      - serious
      - Each row carries one pair of clock nets on P and Q, and every power-clocked instance is moved to a row of its own phase before it is fixed (the architecture, section Block), so opposite phases never share a row.
-     - The routed block with its LVS and check_power_grid, and a case of two opposite phases side by side in the power-clock separation deck, not built yet (plan:block/central, plan:deck/power_clock_separation).
+     - The opposite_phases case of ``tests/test_power_clock.py`` abuts two cells, the second with PCN on track P and PC on track Q, and the power-clock separation deck gives PCS.b on both joined tracks.
+       The routed block with its LVS and check_power_grid is not built yet (plan:block/central).
+   * - H
+     - A PC n-tie placed in the row well of a tapless cell shorts PC to VDD as soon as the cell stands beside hv_tap.
+       Inside the cell the row well has no tie to VDD, so a well rule that knows a VDD well only by its tie passes the cell.
+     - serious
+     - The deck takes an NWell that reaches a side of the cell as the row well at VDD, which the template's tap policy makes it, and reports PCS.f.
+       A clock-well island keeps 2.24 um from the sides and is not affected.
+     - The pc_tie_in_row_well case of ``tests/test_power_clock.py`` gives PCS.f, and row_well_untied passes.
+   * - I
+     - A strap from PC to the VDD rail drawn on Metal1.filler (8/22) passed the deck, which read only the drawing layers, while the kit's LVS joins filler to its metal.
+     - minor
+     - Activ, GatPoly and every metal include their filler shapes, and the metal slits are cut out, as in the kit's LVS layer definitions.
+     - The filler_to_vdd case of ``tests/test_power_clock.py`` gives PCS.a.

@@ -26,8 +26,9 @@ runs the setup and hold search and the device-current probe of one recovery as c
 |---|---|
 | `make` | builds every cell of the library, runs the template check on it and characterises it (GDS, LEF, Liberty and Verilog under `build/`) |
 | `make rowcheck` | holds every built cell to the row template: size, side overhang of NWell, pSD at the sides |
+| `make decks` | runs the power-clock separation deck on every built cell, with its clock pins taken from its CDL |
 | `make characterise` | extracts the cells and characterises them, with the count of ngspice runs |
-| `make test` | builds, runs the template check, characterises, runs the tests, reruns the template study and runs `signoff run signoff/andorcheck.toml` |
+| `make test` | builds, runs the template check and the decks, characterises, runs the tests, reruns the template study and runs `signoff run signoff/andorcheck.toml` |
 | `make study` | places the device sets of the central cells in the template and runs the kit's DRC on them |
 | `make window` | sweeps the node capacitance of ierl_hv_buf on its pipeline bench at both signed-off corners and prints the window in which it works |
 | `make views` | copies the rebuilt LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and `cells/` |
@@ -58,5 +59,6 @@ reason, and that list also names every cell, deck, study and fault that is not b
 |---|---|
 | `doc/template.rst` | the row template, its check, and the study that fixed its height |
 | `doc/cells.rst` | the cells, how they are characterised, `hv_inv` beside the kit's inverter, and ierl_hv_buf with its pipeline bench, node-A window and energy |
+| `doc/decks.rst` | the power-clock separation deck: its connectivity, rules, command and limits |
 | `doc/design_review.rst` | the review of the plan, with the test or run that covers each finding |
 | `doc/ci.rst` | measured time of each CI step and the number of tool runs |
