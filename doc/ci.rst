@@ -90,8 +90,9 @@ none of their cost is in these figures.
 The clean-clone ``.ci/run`` of commit 3d2aca0, the first with the power-clock separation deck,
 took 961 s held to two cores by ``taskset -c 0,1`` (2 s install, 959 s ``make test``). pytest ran
 724 tests and 7 known misses in 200 s, and ``signoff run`` printed 574 s for the spec check,
-109 s for logic and 6 s for the pc_strapped_to_vdd fault. The spec check makes the same 96
-ngspice runs as at d98442e, where it took 343 s. During this run the timings below and a
+109 s for logic and 6 s for the pc_strapped_to_vdd fault. Its benches, their post-processing
+and their spec rows are unchanged since commit f05285a, and at d98442e the spec check took 343 s.
+The number of its ngspice runs was not counted in this run. During this run the timings below and a
 ``signoff run --only lvs`` used two other cores of the machine, which the earlier measurement
 did not share, and no run was made to separate that load from the growth.
 
