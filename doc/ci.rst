@@ -99,13 +99,13 @@ did not share, and no run was made to separate that load from the growth.
 Power-clock separation deck
 ---------------------------
 
-``make decks`` runs the deck once per cell, so most of its time is the start of Python and
-KLayout. The deck itself needs about 10 ms for a small cell, which the run over the kit's
-standard cells shows, against about half a minute for the kit's own DRC on one cell. The times
-below were measured on commit 3d2aca0, held to two cores by ``taskset -c 4,5`` while a
-``.ci/run`` used two other cores, and are the middle of three runs. The kit's DRC ran through
-``andorcheck.study.run_drc`` (``run_drc.py --no_density --mp=1``) on the cells built at commit
-f607ade, whose GDS 3d2aca0 left unchanged.
+``make decks`` starts the deck once per cell, so most of its time is the start of Python and
+KLayout. One run over all 84 standard cells of the kit, start included, takes 16 ms a cell,
+against about half a minute for the kit's own DRC on one cell. The deck's times below were
+measured on commit 3d2aca0, held to two cores by ``taskset -c 4,5`` while a ``.ci/run`` used
+two other cores, and each is the middle of three runs. The kit's DRC ran once on each cell
+through ``andorcheck.study.run_drc`` (``run_drc.py --no_density --mp=1``), on the same two cores,
+on the cells built at commit f607ade, whose GDS 3d2aca0 left unchanged.
 
 .. list-table::
    :header-rows: 1

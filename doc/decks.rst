@@ -108,8 +108,9 @@ and place in um. It exits 0 when clean, 1 with findings and 2 when it cannot jud
 unreadable, empty or missing GDS, a database unit other than 1 nm, a missing or twice-named
 top cell, a layer that is not the kit's, a clock without a track or without a label, a label
 of a template clock (PC, PCN, PCX) that is not named, a clocked cell without prBoundary, a
-label that lies on no shape of its layer, or an ``--out`` that is not a folder. On exit 2 it
-writes nothing, so the files of an earlier run stay as they were. Findings are sorted by rule,
+label that lies on no shape of its layer, a kit layer table that lacks a layer the deck reads,
+or an ``--out`` that is not a folder. On exit 2 it renames no file into ``--out``, so the files
+of an earlier run stay as they were, both of them, even when the second cannot be written. Findings are sorted by rule,
 cell, net and place, so the first finding does not depend on the order of ``--clocks``.
 
 ``make decks`` runs the deck on every cell of the library with its clocks taken from its CDL,

@@ -340,6 +340,37 @@ def test_empty_kit_cannot_judge(tmp_path, capsys, monkeypatch):
     assert str(layers) in stderr_line(capsys)
 
 
+@pytest.mark.parametrize("damage", ["drop_metal3_text", "latin1"])
+def test_short_kit_table_cannot_judge(tmp_path, capsys, monkeypatch, damage):
+    source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+    layers = tmp_path / "kit" / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+    layers.parent.mkdir(parents=True)
+    text = source.read_text()
+    if damage == "drop_metal3_text":
+        layers.write_text(text.replace("<name>Metal3.text</name>", "<name>Metal3.gone</name>"))
+    else:
+        layers.write_bytes(text.encode() + "\u00b5".encode("latin-1"))
+    gds, cell = cases.clean(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    assert deck(gds, tmp_path / "out", [cell]) == 2
+    assert str(layers) in stderr_line(capsys)
+
+
+def test_unwritable_summary_keeps_earlier_markers(tmp_path, capsys):
+    gds, cell = cases.clean(tmp_path)
+    out = tmp_path / "out"
+    assert deck(gds, out, [cell]) == 0
+    markers = (out / "power_clock.lyrdb").read_bytes()
+    (out / "power_clock.json").unlink()
+    (out / "power_clock.json").mkdir()
+
+    gds, cell = cases.pc_to_vdd(tmp_path)
+    assert deck(gds, out, [cell]) == 2
+    assert str(out) in stderr_line(capsys)
+    assert (out / "power_clock.lyrdb").read_bytes() == markers
+    assert sorted(os.listdir(out)) == FILES
+
+
 BAD_RUNS = {
     "garbled_gds": lambda folder: [garbled_gds(folder), "--top", "clean", "--clocks", *CLOCKS],
     "unknown_clock": lambda folder: [cases.clean(folder)[0], "--top", "clean", "--clocks", "PC", "CLK"],

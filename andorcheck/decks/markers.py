@@ -10,17 +10,22 @@ import klayout.rdb as rdb
 from .. import template
 
 
-def _replace(path, write):
-    """Writes beside the target and renames, so that a failed run leaves the old file whole."""
-    folder = os.path.dirname(path) or "."
-    handle, temporary = tempfile.mkstemp(dir=folder, prefix=".partial-")
-    os.close(handle)
+def _replace(targets):
+    """Writes every file beside its target and renames them only when all are written, so that
+    a failed run leaves the earlier files whole."""
+    written = []
     try:
-        write(temporary)
-        os.replace(temporary, path)
+        for path, write in targets:
+            handle, temporary = tempfile.mkstemp(dir=os.path.dirname(path) or ".", prefix=".partial-")
+            os.close(handle)
+            written.append((temporary, path))
+            write(temporary)
+        for temporary, path in written:
+            os.replace(temporary, path)
     finally:
-        if os.path.exists(temporary):
-            os.remove(temporary)
+        for temporary, _ in written:
+            if os.path.exists(temporary):
+                os.remove(temporary)
 
 
 def markers(deck, gds, cells, rules, findings):
@@ -72,11 +77,11 @@ def summary(deck, gds, cells, clocks, rules, values, findings):
 def write(out, deck, gds, cells, clocks, rules, values, findings):
     os.makedirs(out, exist_ok=True)
     database = markers(deck, gds, cells, rules, findings)
-    _replace(os.path.join(out, f"{deck}.lyrdb"), database.save)
     text = json.dumps(summary(deck, gds, cells, clocks, rules, values, findings), indent=1) + "\n"
 
     def save(path):
         with open(path, "w") as handle:
             handle.write(text)
 
-    _replace(os.path.join(out, f"{deck}.json"), save)
+    _replace([(os.path.join(out, f"{deck}.json"), save),
+              (os.path.join(out, f"{deck}.lyrdb"), database.save)])

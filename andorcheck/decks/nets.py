@@ -37,6 +37,8 @@ def kit_layers():
             text = handle.read()
     except OSError as error:
         raise DeckError(f"{path}: {error.strerror}") from error
+    except ValueError as error:
+        raise DeckError(f"{path}: unreadable: {error}") from error
     found = {}
     for name, source in re.findall(r"<name>([^<]+)</name>\s*<source>([^<]+)</source>", text):
         match = re.fullmatch(r"\s*(\d+)/(\d+)\s*", source)
@@ -44,6 +46,15 @@ def kit_layers():
             found[(int(match.group(1)), int(match.group(2)))] = name.strip()
     if not found:
         raise DeckError(f"{path}: no layer entries")
+
+    # a layer the deck reads but the table lacks would read as empty and pass
+    needed = ["prBoundary.boundary", "Cont.drawing", "pSD.drawing", "NWell.drawing"]
+    needed += [f"{name}.drawing" for name in CUTS]
+    needed += [f"{name}.{kind}" for name in ("Activ", "GatPoly") for kind in ("drawing", "filler")]
+    needed += [f"{name}.{kind}" for name in METALS for kind in ("drawing", "filler", "slit", "pin", "text")]
+    missing = sorted(set(needed) - set(found.values()))
+    if missing:
+        raise DeckError(f"{path}: no entry for {missing[0]}")
     return found
 
 

@@ -68,15 +68,17 @@ def check(cell, clocks, names):
     for clock in clocks:
         track_of(clock)
     nets = Nets(cell, names)
-    for name, layer, point in nets.dangling:
+    if nets.dangling:
+        name, layer, point = nets.dangling[0]
         raise DeckError(f"{cell.name}: label {name} on {layer}.text at ({_um(point.x):.3f}, "
                         f"{_um(point.y):.3f}) um lies on no {layer}")
     labelled = nets.names(nets.labels)
     for clock in clocks:
         if clock not in labelled:
             raise DeckError(f"{cell.name}: no label {clock} for a named power clock")
-    for name in sorted(labelled & set(template.CLOCK_TRACKS) - set(clocks)):
-        raise DeckError(f"{cell.name}: label {name} is a power clock of the template but is not named")
+    unnamed = sorted(labelled & set(template.CLOCK_TRACKS) - set(clocks))
+    if unnamed:
+        raise DeckError(f"{cell.name}: label {unnamed[0]} is a power clock of the template but is not named")
 
     boundary = nets.region("prBoundary.boundary").bbox()
     if boundary.empty():
