@@ -26,7 +26,7 @@ decks: library
 
 characterise: library
 	signoff extract $(CONFIG) $(CELLS)
-	$(PYTHON) -m andorcheck.characterise $(STATIC_CELLS)
+	$(PYTHON) -m andorcheck.characterise $(CELLS)
 
 # copy rebuilt abstracts, Liberty and Verilog over the committed ones after a change
 views: characterise

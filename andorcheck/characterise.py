@@ -441,21 +441,30 @@ def main(argv=None):
     root, out = Path(args.root), Path(args.out)
     found = corners()
     characteriser = Characteriser(out / "characterise", args.jobs)
+    from .clocked import ClockedCharacteriser
+    stages = ClockedCharacteriser(characteriser)
+    for cell in args.cells:
+        if cell not in logic.FUNCTIONS and cell not in logic.CLOCKED:
+            raise CharacteriseError(f"no function is given for {cell}")
     by_corner = {}
     for corner in found.values():
         start, runs = time.monotonic(), characteriser.runs
         results = []
         for cell in args.cells:
-            if cell not in logic.FUNCTIONS:
-                raise CharacteriseError(f"no function is given for {cell}")
             subckt = cdl.read(root / "cells" / f"{cell}.cdl", cell)
-            inputs = [port for port in subckt.ports if subckt.directions.get(port) == "INPUT"]
-            result = characteriser.cell(cell, corner, out / "extracted" / f"{cell}.spice",
-                                        out / "lef" / f"{cell}.lef", inputs,
-                                        logic.FUNCTIONS[cell])
+            netlist = out / "extracted" / f"{cell}.spice"
+            lef = out / "lef" / f"{cell}.lef"
+            if cell in logic.CLOCKED:
+                result = stages.cell(cell, logic.CLOCKED[cell], corner, netlist, lef)
+            else:
+                inputs = [port for port in subckt.ports
+                          if subckt.directions.get(port) == "INPUT"]
+                result = characteriser.cell(cell, corner, netlist, lef, inputs,
+                                            logic.FUNCTIONS[cell])
             result["ports"] = subckt.ports
             path = out / "characterise" / corner.name / f"{cell}.json"
             path.write_text(json.dumps(result, indent=1) + "\n")
+            print(f"{corner.name}: {cell} characterised in {result['runs']} ngspice runs")
             results.append(result)
         by_corner[corner.name] = results
         print(f"{corner.name}: {characteriser.runs - runs} ngspice runs in "

@@ -14,6 +14,14 @@ SPECIFY_POINT = (1.0, 20.0)
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
+# templates of the power-clocked cells, whose clock transitions have an index of their own
+CLOCK_DELAY = "clock_delay"
+CLOCK_ENERGY = "clock_energy"
+CONSTRAINT = "constraint"
+
+# the Verilog delays of power-clocked cells are taken at this PC transition (ns) and load (fF)
+CLOCK_SPECIFY_POINT = (8.0, 20.0)
+
 
 class LibertyError(ValueError):
     pass
@@ -77,6 +85,8 @@ def _when(state):
 
 
 def cell_text(result):
+    if "clocked" in result:
+        return clocked_cell_text(result)
     name = result["cell"]
     transitions, loads = _check_grid(result)
     template = f"delay_{len(transitions)}x{len(loads)}"
@@ -128,9 +138,104 @@ def cell_text(result):
     return "\n".join(lines)
 
 
+def _constraint_table(kind, table, clock, data):
+    if len(table) != len(clock) or any(len(row) != len(data) for row in table):
+        raise LibertyError(f"a {kind} table does not fit {len(clock)} by {len(data)}")
+    return [f"        {kind} ({CONSTRAINT}) {{", f'          index_1 ("{_index(clock)}");',
+            f'          index_2 ("{_index(data)}");', "          values ( \\",
+            _values(table) + " \\", "          );", "        }"]
+
+
+def _pin_capacitance(name, capacitance):
+    if capacitance is None:
+        raise LibertyError(f"pin {name} has no capacitance")
+    mean = (capacitance["rise"] + capacitance["fall"]) / 2
+    return [f"      capacitance : {number(mean * 1e-3)};",
+            f"      rise_capacitance : {number(capacitance['rise'] * 1e-3)};",
+            f"      fall_capacitance : {number(capacitance['fall'] * 1e-3)};"]
+
+
+def clocked_cell_text(result):
+    """A power-clocked stage as a latch enabled by its gate clock, in the manner of the kit's
+    clock-gating cells: outputs clock & IQ and clock & IQN, arcs from the clock, and setup and
+    hold of the input pair against the clock's rise."""
+    name = result["cell"]
+    stage = result["clocked"]
+    clock, gate = stage["clock"], stage["gate"]
+    true, false = stage["data"]
+    outputs = stage["outputs"]
+    transitions, loads = _check_grid(result)
+    leakage = result["leakage"]
+    if not leakage:
+        raise LibertyError(f"{name} has no leakage state")
+    capacitance = result.get("capacitance_ff") or {}
+    constraints = result.get("constraints") or {}
+    for key in ("setup_rise", "setup_fall", "hold_rise", "hold_fall"):
+        if key not in constraints:
+            raise LibertyError(f"{name} has no {key} table")
+    clock_index, data_index = result["constraint_clock_ns"], result["constraint_data_ns"]
+    mean = sum(entry["watt"] for entry in leakage) / len(leakage)
+    lines = [f"  cell ({name}) {{", f"    area : {number(result['area_um2'])};",
+             f"    cell_leakage_power : {number(mean * 1e12)};"]
+    for entry in leakage:
+        if entry["clock"]:
+            held = outputs[0] if entry["item"] else outputs[1]
+            when = f"{clock}&!{gate}&{held}"
+        else:
+            when = f"!{clock}&{gate}&" + (f"{true}&!{false}" if entry["item"]
+                                          else f"!{true}&{false}")
+        lines += ["    leakage_power () {", f"      value : {number(entry['watt'] * 1e12)};",
+                  f'      when : "{when}";', "    }"]
+    lines += ["    latch (IQ, IQN) {", f'      enable : "{gate}";', f'      data_in : "{true}";',
+              "    }"]
+    for pin in (clock, gate):
+        lines += [f"    pin ({pin}) {{", "      direction : input;", "      clock : true;"]
+        lines += _pin_capacitance(pin, capacitance.get(pin))
+        lines += [f"      max_transition : {number(transitions[-1])};", "    }"]
+    # A rising is a new 1 and A_N rising a new 0: A_N takes A's other table
+    senses = {true: ("rise", "fall"), false: ("fall", "rise")}
+    for pin in (true, false):
+        lines += [f"    pin ({pin}) {{", "      direction : input;"]
+        lines += _pin_capacitance(pin, capacitance.get(pin))
+        lines.append(f"      max_transition : {number(data_index[-1])};")
+        rise, fall = senses[pin]
+        for kind in ("setup", "hold"):
+            lines += ["      timing () {", f'        related_pin : "{clock}";',
+                      f"        timing_type : {kind}_rising;"]
+            lines += _constraint_table("rise_constraint", constraints[f"{kind}_{rise}"],
+                                       clock_index, data_index)
+            lines += _constraint_table("fall_constraint", constraints[f"{kind}_{fall}"],
+                                       clock_index, data_index)
+            lines.append("      }")
+        lines.append("    }")
+    for output, state in zip(outputs, ("IQ", "IQN")):
+        arcs = [arc for arc in result["arcs"] if arc["output"] == output]
+        if len(arcs) != 1 or arcs[0]["pin"] != clock:
+            raise LibertyError(f"{name}: output {output} needs one arc from {clock}")
+        arc = arcs[0]
+        lines += [f"    pin ({output}) {{", "      direction : output;",
+                  f'      function : "{clock} & {state}";',
+                  f"      max_capacitance : {number(loads[-1] * 1e-3)};",
+                  "      timing () {", f'        related_pin : "{clock}";',
+                  f"        timing_sense : {arc['sense']};",
+                  "        timing_type : combinational;"]
+        for table in TABLES:
+            lines += _table(table, CLOCK_DELAY, arc[table], transitions, loads)
+        lines += ["      }", "      internal_power () {", f'        related_pin : "{clock}";']
+        lines += _table("rise_power", CLOCK_ENERGY, arc["rise_energy"], transitions, loads,
+                        1e-3)
+        lines += _table("fall_power", CLOCK_ENERGY, arc["fall_energy"], transitions, loads,
+                        1e-3)
+        lines += ["      }", "    }"]
+    lines.append("  }")
+    return "\n".join(lines)
+
+
 def _templates(results):
     grids = {}
     for result in results:
+        if "clocked" in result:
+            continue
         grids[(len(result["transitions_ns"]), len(result["loads_ff"]))] = result
     lines = []
     for (rows, columns), result in sorted(grids.items()):
@@ -142,6 +247,29 @@ def _templates(results):
                       "    variable_2 : total_output_net_capacitance;",
                       f'    index_1 ("{_index(transitions)}");',
                       f'    index_2 ("{_index(loads, 1e-3)}");', "  }"]
+    clocked = [result for result in results if "clocked" in result]
+    for result in clocked[:1]:
+        transitions, loads = result["transitions_ns"], result["loads_ff"]
+        for other in clocked[1:]:
+            if (other["transitions_ns"], other["loads_ff"], other["constraint_clock_ns"],
+                    other["constraint_data_ns"]) != (transitions, loads,
+                                                     result["constraint_clock_ns"],
+                                                     result["constraint_data_ns"]):
+                raise LibertyError(f"{other['cell']} and {result['cell']} are power-clocked "
+                                   "cells on different indices")
+        for kind, template, first in (("lu_table_template", CLOCK_DELAY,
+                                       "input_net_transition"),
+                                      ("power_lut_template", CLOCK_ENERGY,
+                                       "input_transition_time")):
+            lines += [f"  {kind} ({template}) {{", f"    variable_1 : {first};",
+                      "    variable_2 : total_output_net_capacitance;",
+                      f'    index_1 ("{_index(transitions)}");',
+                      f'    index_2 ("{_index(loads, 1e-3)}");', "  }"]
+        lines += [f"  lu_table_template ({CONSTRAINT}) {{",
+                  "    variable_1 : related_pin_transition;",
+                  "    variable_2 : constrained_pin_transition;",
+                  f'    index_1 ("{_index(result["constraint_clock_ns"])}");',
+                  f'    index_2 ("{_index(result["constraint_data_ns"])}");', "  }"]
     return lines
 
 
@@ -210,7 +338,67 @@ def specify_delays(result):
              number(arc["cell_fall"][row][column])) for arc in result["arcs"]]
 
 
+def clocked_specify(result):
+    """Delays of the arcs at CLOCK_SPECIFY_POINT, and the greatest setup and hold of the input
+    pair over its tables."""
+    transitions, loads = _check_grid(result)
+    transition, load = CLOCK_SPECIFY_POINT
+    if transition not in transitions or load not in loads:
+        raise LibertyError(f"the Verilog delay point {CLOCK_SPECIFY_POINT} is off the grid")
+    row, column = transitions.index(transition), loads.index(load)
+    delays = [(arc["output"], arc["pin"], number(arc["cell_rise"][row][column]),
+               number(arc["cell_fall"][row][column])) for arc in result["arcs"]]
+    constraints = result["constraints"]
+    setup = max(value for sense in ("setup_rise", "setup_fall")
+                for row in constraints[sense] for value in row)
+    hold = max(value for sense in ("hold_rise", "hold_fall")
+               for row in constraints[sense] for value in row)
+    return delays, number(setup), number(hold)
+
+
+def clocked_verilog_text(result, ports, source):
+    name = result["cell"]
+    stage = result["clocked"]
+    clock = stage["clock"]
+    true, false = stage["data"]
+    outputs = stage["outputs"]
+    signals = [port for port in ports if port not in char.SUPPLIES]
+    known = set(stage["data"]) | set(outputs) | {clock, stage["gate"]}
+    if set(signals) != known:
+        raise LibertyError(f"{name}: ports {signals} are not the stage's {sorted(known)}")
+    delays, setup, hold = clocked_specify(result)
+    lines = [f"// generated by {GENERATOR} from {source}", "`timescale 1ns/1ps",
+             f"module {name} ({', '.join(signals)});"]
+    lines += [f"  {'output' if port in outputs else 'input'} {port};" for port in signals]
+    lines += [
+        "",
+        f"  // pair keeps the last complementary value of {true} and {false}. A stage's inputs",
+        f"  // return to 0 in the time step in which {clock} rises, so the state is loaded from",
+        "  // the pair and not from the inputs of that step",
+        "  reg pair;",
+        "  reg state;",
+        "",
+        f"  always @({true} or {false})",
+        f"    if ({true} ^ {false})",
+        f"      pair = {true};",
+        "",
+        f"  always @(posedge {clock})",
+        "    state <= pair;",
+        "",
+        f"  assign {outputs[0]} = {clock} & state;",
+        f"  assign {outputs[1]} = {clock} & ~state;",
+        "",
+        "  specify",
+    ]
+    lines += [f"    ({pin} => {output}) = ({rise}, {fall});" for output, pin, rise, fall in delays]
+    lines += [f"    $setuphold(posedge {clock}, {pin}, {setup}, {hold});" for pin in (true, false)]
+    lines += ["  endspecify", "endmodule", ""]
+    return "\n".join(lines)
+
+
 def verilog_text(result, ports, source):
+    if "clocked" in result:
+        return clocked_verilog_text(result, ports, source)
     name = result["cell"]
     signals = [port for port in ports if port not in char.SUPPLIES]
     lines = [f"// generated by {GENERATOR} from {source}", "`timescale 1ns/1ps",

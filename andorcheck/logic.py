@@ -11,6 +11,23 @@ FUNCTIONS = {
     "hv_fill": {},
 }
 
+
+
+@dataclass(frozen=True)
+class Stage:
+    """Pins of a power-clocked stage, modelled in Liberty as a latch enabled by gate with data
+    data[0], whose outputs are clock & IQ and clock & IQN."""
+    clock: str          # powers the stage and loads its state as it rises
+    gate: str           # the complement that gates the inputs
+    data: tuple         # the complementary input pair, true first
+    outputs: tuple      # the true output, then its complement
+
+
+# power-clocked stages, characterised by andorcheck.clocked
+CLOCKED = {
+    "ierl_hv_buf": Stage("PC", "PCN", ("A", "A_N"), ("X", "X_N")),
+}
+
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
 
 

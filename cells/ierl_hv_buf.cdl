@@ -2,7 +2,7 @@
 * NA and NB are the sampled nodes A and B of the paper. MCA and MCB are gate
 * capacitors that set them inside the window measured by the pipeline bench.
 .SUBCKT ierl_hv_buf A A_N X X_N PC PCN VDD VSS
-*.PININFO A:I A_N:I X:O X_N:O PC:B PCN:B VDD:B VSS:B
+*.PININFO A:I A_N:I X:O X_N:O PC:I PCN:I VDD:B VSS:B
 MP1 X X_N PC VDD sg13_hv_pmos w=2.0u l=0.4u ng=1 m=1
 MP2 X_N X PC VDD sg13_hv_pmos w=2.0u l=0.4u ng=1 m=1
 MN1 X X_N VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1

@@ -135,7 +135,8 @@ and the ``specify`` blocks of ``cells/*.v``.
    * - Verilog delays
      - the ``cell_rise`` and ``cell_fall`` entries of tt_3p30V_25C at 1 ns and 20 fF
 
-No table point was added to the 5-by-5 grid. In the ``signoff run`` of ``.ci/run`` on a clean
+ierl_hv_buf is characterised on ramps of its own power clock, as its section describes under
+Models. No table point was added to the 5-by-5 grid. In the ``signoff run`` of ``.ci/run`` on a clean
 clone of commit 0a01348, the arcs check compared each edge of ``hv_inv`` at one grid point and
 at three bends, at both corners, and every one lay within its bound.
 
@@ -588,6 +589,169 @@ falls at T/2. The margin is one or two bisection steps, and an input that falls 
 than in the pipeline fails at tt. Each figure is the same at both corners to within one step. The bench also prints
 both margins as a share of T, and binding rows hold each at 0 or more, so a search that does
 not run fails the spec check instead of leaving a stretch row unmeasured.
+
+Models
+~~~~~~
+
+The Verilog model ``cells/ierl_hv_buf.v`` loads its state on the rising PC and drives
+X = PC & state and X_N = PC & !state. It keeps the last complementary value of A and A_N and
+loads that value, because in a zero-delay simulation the inputs of a stage return to 0 in the
+same time step in which its PC rises. ``tests/test_clocked_model.py`` runs a two-stage chain of
+the model in iverilog with its specify delays off, the second stage on PCN. The chain passes all
+twelve items with either clock assigned first, and a copy that loads A itself loses 11 of its 23
+checks in both orders.
+
+Liberty describes the stage as a latch, in the manner of the kit's clock-gating cells. In the
+``signoff`` configuration PC and PCN are a legal pair, and so are A and A_N.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - group
+     - content
+   * - ``latch (IQ, IQN)``
+     - enable PCN, data A
+   * - X, X_N
+     - functions PC & IQ and PC & IQN, each with a combinational positive-unate arc from PC
+   * - PC, PCN
+     - inputs with ``clock : true``. The LEF gives them DIRECTION INPUT and USE POWER
+   * - A, A_N
+     - ``setup_rising`` and ``hold_rising`` against PC. A rising brings a 1 and A_N rising a 0,
+       so A_N carries A's tables with the senses exchanged
+
+``andorcheck/clocked.py`` characterises the stage within ``make characterise``, on the netlist
+that ``signoff extract`` writes, with the folders, threads and seed of the static cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - item
+     - value
+   * - clocks
+     - PC rises, stays at VDD and falls in one ramp each, with no dwell at 0 V. PCN is its
+       complement. A transition is the 20% to 80% time, 0.6 of the ramp
+   * - PC transition index
+     - 4, 8, 16, 32 and 60 ns. A sinusoidal ramp of length T has a transition of 0.41 T, so the
+       index covers T from about 10 ns to 150 ns
+   * - load index
+     - 1, 5, 10, 20 and 40 fF, on X and on X_N
+   * - input pair
+     - complementary, 1 ns transition, items 0 1 1 0 0 1 0. Every point runs twice, with each
+       item arriving at the middle of the fall before it, as in a pipeline, and with each item
+       arriving early, at the middle of the top before it
+   * - delay and transition
+     - PC at 50% to the output at 50%, and the output from 20% to 80%. The slowest cycle of
+       both runs, which hold a flip and a repeat of each output
+   * - internal energy
+     - energy from VDD over the rise and the first half of the top, and over the second half
+       and the fall, less leakage, as the mean of the flips' mean and the repeats' mean. PC and
+       PCN are input pins, so the energy that they give the stage and its loads is their
+       drivers', and a power report from the Liberty leaves it out. The pipeline bench reports
+       it
+   * - PC and PCN capacitance
+     - charge that PC gives over its rise and the first half of the top, less the load's, over
+       VDD, for repeated items at 4 ns and 1 fF. A flip adds the current of the two sides
+       fighting and is left out, so the figure is not the load of the clock's driver. PCN's is
+       the charge that it gives as it rises
+   * - A and A_N capacitance
+     - charge over each edge of the pair at 4 ns and 1 fF, the greatest
+   * - leakage
+     - power from every source at the operating point with PC at 0 V or VDD and each item.
+       ``cell_leakage_power`` is the mean of the four states
+   * - setup and hold
+     - 2 by 2, PC at 4 and 16 ns, the pair at 1 and 4 ns, 20 fF on both outputs. Setup brings
+       the new item before PC's 50% rise. Hold brings the old item at the middle of the top
+       before and takes it away after PC's 50% rise. A trial works when every cycle shows its
+       item above 90% of VDD at the middle of the top, the other output below 10%, and both
+       outputs below 10% at the trough. Bisection runs between an offset of one ramp, which
+       must work, and one of minus one ramp for setup or minus half a ramp for hold, which must
+       fail, until the bracket is 0.1 ns wide
+   * - Verilog
+     - delays at 8 ns and 20 fF of tt_3p30V_25C, and ``$setuphold`` with the greatest setup and
+       hold of its tables
+
+The index starts at 4 ns because at 2 ns and 40 fF at ss the same bench leaves X above 20% of
+VDD at the trough, so its fall has no 20% crossing. A faster PC lies outside the tables, and
+Liberty has no minimum transition, so the SDC of a block must give PC and PCN a transition of
+at least 4 ns. With ideal clocks a timer reads the tables at a transition of 0.
+
+The tables hold for these ramps, with a top of one ramp. The delays change with the length of
+the top, which no index carries. ``tests/test_clocked_chain.py`` runs four stages on the same
+ramps at every transition of the index, and the failing points are listed in
+``tests/known_misses`` and in row J of the design review, while the pipeline bench on
+sinusoids passes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+   * - PC to X, rise and fall at 8 ns and 20 fF (ns)
+     - 0.909, 2.288
+     - 1.785, 3.266
+   * - PC to X_N, rise and fall at 8 ns and 20 fF (ns)
+     - 0.830, 2.162
+     - 1.681, 3.091
+   * - setup of a rising and a falling A at 4 ns and 1 ns (ns)
+     - 1.25, 1.20
+     - 1.35, 1.30
+   * - hold of a rising and a falling A at 4 ns and 1 ns (ns)
+     - 0.03, 0.26
+     - 0.49, 0.65
+   * - setup and hold of a rising A at 16 ns and 1 ns (ns)
+     - 4.06, -1.22
+     - 4.06, -1.22
+   * - capacitance of PC, PCN (fF)
+     - 38.5, 20.1
+     - 37.5, 19.4
+   * - capacitance of A, rise and fall (fF)
+     - 4.29, 3.01
+     - 4.17, 3.02
+   * - leakage with PC at 0 V and at VDD (pW)
+     - 0.014, 2.2
+     - 138, 207
+   * - ngspice runs
+     - 222
+     - 222
+
+The fall is slower than the rise because in the early runs the next item of the other value
+stands at the input through the whole fall. At tt, 60 ns and 1 fF the early run loses the flip of its fifth item, so the
+table there holds the pipeline's arrival alone. The latch lets an item arrive at any time while
+PCN is low, so this point is a known miss of ``tests/test_clocked_crosscheck.py``.
+
+``tests/test_clocked_crosscheck.py`` holds the figures to simulations of its own. A deck written
+there, measured by ngspice's own ``meas`` statements, agrees with the delays and internal
+energies of both outputs at 8 ns and 20 fF within 2% or 5 ps, and with the capacitances of PC
+and A at 4 ns and 1 fF within 2%. The rising setup and hold at 4 ns and 1 ns work in that deck
+and fail 0.2 ns shorter. The pipeline bench's own search
+(``andorcheck.stagebench``) at tt and T = 20 ns is compared with the characteriser's at a
+transition of 0.41 T for the clock and the pair, after moving the bench's figures from the
+start of PC's rise to its 50% point. They agree within T/10. The bench's input returns to 0 V
+where the characteriser's takes the other value, and its ramps are sinusoids.
+
+Sign-off
+^^^^^^^^
+
+``signoff`` passes the Liberty files and the LEF of ierl_hv_buf, and the arcs check re-simulates
+its delays, transitions, setup, hold, capacitances, leakage and energy. Two fall delays of X at
+ss and 4 ns remain open. ``signoff`` holds PC at VDD for its whole step before the fall, and
+after so long a top the fall is faster than after the one-ramp top of the characteriser, which
+stands in for a sinusoid. Runs of the arc bench at ss, 4 ns and 5 fF with early items gave falls
+of 1.62, 1.59, 1.55 and 1.52 ns after tops of 1, 2, 4 and 8 ramps, against 1.51 ns in
+``signoff``. The characteriser keeps the slower figure.
+
+The logic check cannot judge the cell. It moves PC and PCN by linear edges of a 120th of its
+step and holds each vector for the rest of the step. The stage flips only on ramps slower than
+1 ns and without a long dwell at either rail, so at every step it loses the flip of step 4, the
+first 1 after 0s. ``signoff run --only logic`` with ``step_ns`` of 60, 500, 1200, 3000 and 7200
+on a copy of the configuration failed at that step each time. ``tests/test_clocked_crosscheck.py``
+shows the two limits on the extracted cell: ramps of 1 ns lose items, and so do ramps of 5 ns
+with 100 ns at each rail, while ramps of 5 ns with no dwell pass. The item stays open with a
+reason that starts with ``tool:``, and the pipeline bench stands in with its binding rows
+pipeline_match and pipeline_residual at tt and ss.
 
 Corners beyond sign-off
 ~~~~~~~~~~~~~~~~~~~~~~~

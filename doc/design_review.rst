@@ -16,6 +16,8 @@ It made 35 ngspice runs on the extracted cell with the bench's own post-processi
 Its third finding, the flip loss, is row 28.
 Rows H and I come from a probe of the first version of the power-clock separation deck, which drew about 30 small layouts and ran the deck on each.
 Its other findings were defects of the deck's code, and each is now a case of ``tests/test_power_clock.py``.
+Rows J to V come from a review of the models and the characterisation of ierl_hv_buf, given only the specification and a description of the change.
+It made 36 ngspice runs on the extracted cell, and OpenSTA and iverilog runs on the views.
 The last column gives the check that covers a row today or, where nothing is built, the planned check with its key in the pending list.
 
 .. list-table::
@@ -57,8 +59,9 @@ The last column gives the check that covers a row today or, where nothing is bui
      - serious
      - n9 and n10, gated by PCN, are placed in series with the input blocks, so the inputs act only early in the evaluation.
        PC and PCN are declared a legal pair, and PAL-2N and HEERL are driven by ``vectors`` that follow their pipelines (the architecture, sections IERL and Logic model).
-     - ``signoff`` logic on ierl_hv_buf and erl_hv_aoi21 at tt and ss.
-       ierl_hv_buf is drawn, but its logic check waits for its power-clocked model (andorcheck:logic:ierl_hv_buf/* in the pending list), and erl_hv_aoi21 is not drawn (plan:cell/erl_hv_aoi21).
+     - ``signoff`` logic cannot judge ierl_hv_buf, which loses flips on the fast edges and long dwells of its vectors, so that item is a pending row whose reason starts with ``tool:``.
+       The binding rows pipeline_match and pipeline_residual of the pipeline bench stand in at tt and ss.
+       erl_hv_aoi21 is not drawn (plan:cell/erl_hv_aoi21).
    * - 5
      - Node A of IERL works only inside a window of capacitance.
        With nothing added, X stops at 1.34 V at tt and the stage sticks, and with 4 fF at ss or 5 fF at tt a stale node A keeps the stage from flipping.
@@ -133,7 +136,8 @@ The last column gives the check that covers a row today or, where nothing is bui
        The case holds for the plan as far as reading shows.
      - serious
      - The Verilog model stores the last complementary pair of each dual-rail input and loads that value on ``posedge PC``.
-     - Two-stage chain of the Verilog model simulated with specify delays off, not built yet (plan:model/two_phase_race).
+     - ``tests/test_clocked_model.py`` runs a two-stage chain of the model in iverilog with specify delays off and passes every item with either clock assigned first.
+       A copy that loads A itself loses the data.
    * - 15
      - pSD overhanging by 0.44 µm lands on the n-tie of hv_tap from both neighbours (Cnt.g1, Cnt.g2, pSD.e with hv_inv between taps, and pSD.b, pSD.e, pSD.f, pSD.g with a tap between hv_inv).
        No 2-site tap works with a pSD overhang over 0.30 µm.
@@ -284,3 +288,77 @@ The last column gives the check that covers a row today or, where nothing is bui
      - minor
      - Activ, GatPoly and every metal include their filler shapes, and the metal slits are cut out, as in the kit's LVS layer definitions.
      - The filler_to_vdd case of ``tests/test_power_clock.py`` gives PCS.a.
+   * - J
+     - A chain of four stages on the clocks of the characterisation, straight ramps of PC with a top of one ramp, loses items at tt at 32 ns and 60 ns: stage 3 gives X_N for 1s.
+       The Liberty gives working arcs at those points.
+       The pipeline bench on sinusoids passes at T = 78 ns and 146 ns, and so does the chain on ramps with no top.
+     - serious
+     - None yet. The Models section states that the views are taken on these ramps, and the chain runs at every transition of the index at tt and ss.
+       Characterisation on the clock shape of the block is planned (plan:model/ierl_clock_shape).
+     - ``tests/test_clocked_chain.py``, whose failing points are listed in ``tests/known_misses``.
+   * - K
+     - PCN leading PC by 0.5 ns at 4 ns, or by 2 ns at 16 ns, loses a flip although the input arrives a whole ramp early.
+       No limit on the skew between PC and PCN is stated.
+     - serious
+     - None yet. The skew window is to be found by simulation and stated (plan:model/ierl_clock_skew).
+     - Not covered yet.
+   * - L
+     - One delay table serves both the slowest and the fastest path.
+       The fall at 8 ns and 20 fF (2.29 ns) comes from the early items, while falls in a pipeline take 0.32 to 0.40 ns, so a hold check downstream reads about 2 ns too much slack.
+       With inputs that return to 0 V, as a stage on PCN drives them, the rise is 1.28 to 1.80 ns against 0.91 ns in the table.
+     - serious
+     - None yet. A fast library from the pipeline's falls and rise delays under return-to-zero inputs are planned (plan:model/ierl_min_delay).
+     - Not covered yet.
+   * - M
+     - At tt, 60 ns and 1 fF an item arriving 1 ns after PC's 50% rise is lost, which the hold of -0.83 ns allows.
+     - moderate
+     - None yet. The point is planned with row L.
+     - The early-arrival case of ``tests/test_clocked_crosscheck.py`` at tt, listed in ``tests/known_misses``, fails at the same point.
+   * - N
+     - A stage's input has the transition of the clock before it, 8 ns at an 8 ns PC, while A and A_N carry a max_transition of 4 ns and a data index of 1 and 4 ns.
+       OpenSTA extrapolates the setup without a word.
+     - moderate
+     - None yet. The hold trial takes a data ramp of at most 1.5 ramps of PC, so a wider data index needs another trial (plan:model/ierl_min_delay).
+     - Not covered yet.
+   * - O
+     - With ideal clocks OpenSTA reads the tables at a PC transition of 0, where the cell fails.
+     - minor
+     - The Models section asks for a transition of at least 4 ns on PC and PCN in the SDC.
+     - None. Liberty has no minimum transition.
+   * - P
+     - Internal energy is drawn from VDD alone and sums to about 0 over a cycle, while PC and PCN deliver 140 to 650 fJ a cycle at 8 ns.
+     - moderate
+     - Kept, because Liberty draws internal power from the supply pins, and ``signoff`` measures it so.
+       The Models section says that power reports from the Liberty leave out the clocks' energy, which the pipeline bench reports.
+     - ``signoff`` arcs, energy items of ierl_hv_buf, and the stretch row pipeline_energy.
+   * - Q
+     - The capacitance of PC leaves out the loads and the flips, so a flip at 4 ns and 1 fF draws 56 fF rather than 38.5 fF, and a driver sized from the Liberty would be too small.
+     - moderate
+     - The Models section says that the figure is not the load of the clock's driver. Its sizing belongs to the driver (plan:cell/power_clock_driver).
+     - ``signoff`` arcs re-simulates the capacitance of PC within its factor.
+   * - R
+     - With inputs that return to 0 V the capacitance of A is 5.37 fF falling and 5.39 fF rising, against 3.01 fF and 4.29 fF in the Liberty.
+     - minor
+     - None yet, with row L.
+     - ``signoff`` arcs finds the Liberty figure within its factor of its own measurement.
+   * - S
+     - The delay depends on how long PC stays at VDD, which no index carries: a top of 200 ns gives a rise of 2.14 ns at 8 ns against 0.91 ns.
+     - moderate
+     - The Models section states the clock shape of the tables.
+       The two fall delays that ``signoff`` measures after its long top remain open (andorcheck:arcs in the pending list).
+     - ``signoff`` arcs.
+   * - T
+     - The ``$setuphold`` of the Verilog model took the 4 ns point, and iverilog does not run timing checks.
+     - minor
+     - It now takes the greatest entries of the tables of tt_3p30V_25C. No simulator on the machine runs timing checks, so they stay untested.
+     - ``tests/test_clocked.py``, the specify cases.
+   * - U
+     - With A and A_N both at 0 V through a cycle, the cell and the Verilog model repeat the last item, while the latch of the Liberty gives X_N = PC.
+     - minor
+     - None yet, with row L: an enable of PCN & (A ^ A_N) is to be tried.
+     - Not covered yet.
+   * - V
+     - Five bisection steps over the bracket left 0.42 ns at 4 ns and 1.67 ns at 16 ns, so every setup at 16 ns read 5.00 ns.
+     - minor
+     - Bisection now runs until the bracket is 0.1 ns wide.
+     - ``tests/test_clocked.py``, and the constraint cases of ``tests/test_clocked_crosscheck.py``, which work at the figure and fail 0.2 ns shorter.

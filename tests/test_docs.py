@@ -50,3 +50,52 @@ def test_kit_comparison(column, path, cell):
     assert set(expected) <= set(rows)
     for figure, value in expected.items():
         assert rows[figure][column] == value, figure
+
+
+def models_table():
+    text = (ROOT / "doc" / "cells.rst").read_text()
+    section = text.split("\nModels\n~~~~~~\n", 1)[1].split("\nSign-off\n", 1)[0]
+    rows = {}
+    for block in re.findall(r"   \* - (.+?)\n((?:     - .+\n)+)", section):
+        rows[block[0]] = [cell.strip() for cell in re.findall(r"     - (.+)", block[1])]
+    return rows
+
+
+def clocked_figures(path):
+    group = liberty.parse(Path(path).read_text()).one("cell", "ierl_hv_buf")
+
+    def arc(output):
+        timing = group.one("pin", output).one("timing")
+        return [liberty.interpolate(liberty.table(timing.one(table)), 8.0, 0.02)
+                for table in ("cell_rise", "cell_fall")]
+
+    def constraint(kind):
+        timing = [entry for entry in group.one("pin", "A").find("timing")
+                  if entry.attributes["timing_type"] == f"{kind}_rising"]
+        assert len(timing) == 1
+        return [liberty.table(timing[0].one(table))[2][0][0]
+                for table in ("rise_constraint", "fall_constraint")]
+
+    pin = {name: group.one("pin", name) for name in ("PC", "PCN", "A")}
+    return {
+        "PC to X, rise and fall at 8 ns and 20 fF (ns)": "{:.3f}, {:.3f}".format(*arc("X")),
+        "PC to X_N, rise and fall at 8 ns and 20 fF (ns)": "{:.3f}, {:.3f}".format(*arc("X_N")),
+        "setup of a rising and a falling A at 4 ns and 1 ns (ns)":
+            "{:.2f}, {:.2f}".format(*constraint("setup")),
+        "hold of a rising and a falling A at 4 ns and 1 ns (ns)":
+            "{:.2f}, {:.2f}".format(*constraint("hold")),
+        "capacitance of PC, PCN (fF)": "{:.1f}, {:.1f}".format(
+            pin["PC"].number("capacitance") * 1e3, pin["PCN"].number("capacitance") * 1e3),
+        "capacitance of A, rise and fall (fF)": "{:.2f}, {:.2f}".format(
+            pin["A"].number("rise_capacitance") * 1e3, pin["A"].number("fall_capacitance") * 1e3),
+    }
+
+
+@pytest.mark.parametrize("column, path", [
+    (0, ROOT / "lib" / "andorcheck_tt_3p30V_25C.lib"),
+    (1, ROOT / "lib" / "andorcheck_ss_3p00V_125C.lib"),
+])
+def test_ierl_models_table(column, path):
+    rows = models_table()
+    for figure, value in clocked_figures(path).items():
+        assert rows[figure][column] == value, figure

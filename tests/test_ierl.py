@@ -74,6 +74,7 @@ def test_clocks_are_power_in_lef(committed):
     lines = lef.macro_text(canvas, subckt.directions, "cells/ierl_hv_buf.cdl").splitlines()
     for name in ("PC", "PCN"):
         start = lines.index(f"  PIN {name}")
+        assert lines[start + 1] == "    DIRECTION INPUT ;"
         assert lines[start + 2] == "    USE POWER ;"
     for name in ("A", "A_N", "X", "X_N"):
         start = lines.index(f"  PIN {name}")

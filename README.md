@@ -11,8 +11,10 @@ generators draw each `sg13_hv_nmos` and `sg13_hv_pmos` in batch, places and wire
 `klayout.db` in the row template of `andorcheck/template.py`, and writes the GDS to `build/gds/`
 and the LEF abstract to `build/lef/`. `signoff extract` writes each cell's extracted netlist,
 and `andorcheck.characterise` runs ngspice on it at both signed-off corners and writes the
-Liberty files and the Verilog delays. The committed abstracts in `lef/` and Liberty files in
-`lib/` must equal the rebuilt ones.
+Liberty files and the Verilog delays. Power-clocked stages are characterised by
+`andorcheck.clocked` on ramps of their own power clock, and their Liberty models them as a latch
+with arcs from PC, whose Verilog loads the state on the rising PC. The committed abstracts in
+`lef/` and Liberty files in `lib/` must equal the rebuilt ones.
 
 The power-clocked cells are judged on benches in `benches/`, which `signoff run` simulates on
 the extracted netlists at both signed-off corners. The pipeline bench runs four stages of
@@ -58,7 +60,7 @@ reason, and that list also names every cell, deck, study and fault that is not b
 | document | content |
 |---|---|
 | `doc/template.rst` | the row template, its check, and the study that fixed its height |
-| `doc/cells.rst` | the cells, how they are characterised, `hv_inv` beside the kit's inverter, and ierl_hv_buf with its pipeline bench, node-A window and energy |
+| `doc/cells.rst` | the cells, how they are characterised, `hv_inv` beside the kit's inverter, and ierl_hv_buf with its pipeline bench, node-A window, energy and models |
 | `doc/decks.rst` | the power-clock separation deck: its connectivity, rules, command and limits |
 | `doc/design_review.rst` | the review of the plan, with the test or run that covers each finding |
 | `doc/ci.rst` | measured time of each CI step and the number of tool runs |
