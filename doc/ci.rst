@@ -96,6 +96,40 @@ The number of its ngspice runs was not counted in this run. During this run the 
 ``signoff run --only lvs`` used two other cores of the machine, which the earlier measurement
 did not share, and no run was made to separate that load from the growth.
 
+Models of ierl_hv_buf
+---------------------
+
+The clean-clone ``.ci/run`` of commit 74c55d6, the first that characterises ierl_hv_buf, took
+1928 s held to two cores by ``taskset -c 0,1`` with an empty HOME (3 s install, 1925 s ``make
+test``), and ended in SIGNOFF OPEN with routed, logic and arcs open on their pending rows. No
+other run shared the machine. The figures below are those that the run printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part of ``make test``
+     - 2 cores
+     - tool runs
+   * - characterise, tt_3p30V_25C
+     - 344 s
+     - 251 ngspice runs, 222 of them for ierl_hv_buf
+   * - characterise, ss_3p00V_125C
+     - 362 s
+     - 251 ngspice runs
+   * - pytest (868 tests and 10 known misses)
+     - 578 s
+     - among them 10 four-stage chains of ``tests/test_clocked_chain.py`` and the second
+       simulations and constraint searches of ``tests/test_clocked_crosscheck.py``
+   * - ``signoff run``, spec, arcs, logic, drc and abutment checks
+     - 477 s, 163 s, 70 s, 68 s and 53 s as printed
+     - inside ``signoff``, not counted
+
+Each ierl_hv_buf corner makes 4 leakage runs, 50 arc runs (25 points, each with the pipeline's
+and the early arrival) and 168 constraint trials, 16 bisections of 9 to 12 trials each. The
+run stays at 32 minutes of the 60 allowed. The characterisation of each further power-clocked
+cell will cost about as much as this one, so the projection of the seven power-clocked cells in
+the table below, taken there as costly as hv_aoi21, is low by about 90 runs a cell and corner.
+
 Power-clock separation deck
 ---------------------------
 
