@@ -488,7 +488,9 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
+    # run the package's copy of this module, since andorcheck.clocked raises its errors
+    from andorcheck import characterise
     try:
-        sys.exit(main())
-    except (CharacteriseError, ValueError) as error:
+        sys.exit(characterise.main())
+    except (characterise.CharacteriseError, ValueError) as error:
         sys.exit(f"characterise: {error}")

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -286,3 +287,19 @@ def test_slowest_side_state(aoi21):
 def test_side_state_capacitance(aoi21):
     assert set(aoi21["capacitance_ff"]) == {"A1", "A2", "B1"}
     assert len(aoi21["leakage"]) == 8
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("nosuchcell", "no function is given for nosuchcell"),
+    ("ierl_hv_buf", "cannot read"),
+    ("hv_inv", "cannot read"),
+])
+def test_command_refuses_in_one_line(cell, message, tmp_path):
+    done = subprocess.run([sys.executable, "-m", "andorcheck.characterise", cell, "--out",
+                           str(tmp_path)], cwd=ROOT, capture_output=True, text=True,
+                          env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    assert done.returncode != 0
+    lines = done.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("characterise: ") and message in lines[0]
+    if message == "cannot read":
+        assert str(tmp_path / "extracted" / f"{cell}.spice") in lines[0]
