@@ -156,9 +156,10 @@ def _pin_capacitance(name, capacitance):
 
 
 def clocked_cell_text(result):
-    """A power-clocked stage as a latch enabled by its gate clock, in the manner of the kit's
-    clock-gating cells: outputs clock & IQ and clock & IQN, arcs from the clock, and setup and
-    hold of the input pair against the clock's rise."""
+    """A power-clocked stage as a latch enabled by its gate clock while its input pair is
+    complementary, in the manner of the kit's clock-gating cells: outputs clock & IQ and
+    clock & IQN, arcs from the clock, and setup and hold of the input pair against the clock's
+    rise."""
     name = result["cell"]
     stage = result["clocked"]
     clock, gate = stage["clock"], stage["gate"]
@@ -186,7 +187,9 @@ def clocked_cell_text(result):
                                           else f"!{true}&{false}")
         lines += ["    leakage_power () {", f"      value : {number(entry['watt'] * 1e12)};",
                   f'      when : "{when}";', "    }"]
-    lines += ["    latch (IQ, IQN) {", f'      enable : "{gate}";', f'      data_in : "{true}";',
+    # a pair at 0 V on both rails loads nothing, so the stage repeats its last item
+    lines += ["    latch (IQ, IQN) {", f'      enable : "{gate} & ({true} ^ {false})";',
+              f'      data_in : "{true}";',
               "    }"]
     for pin in (clock, gate):
         lines += [f"    pin ({pin}) {{", "      direction : input;", "      clock : true;"]

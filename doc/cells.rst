@@ -611,7 +611,8 @@ Liberty describes the stage as a latch, in the manner of the kit's clock-gating 
    * - group
      - content
    * - ``latch (IQ, IQN)``
-     - enable PCN, data A
+     - enable PCN & (A ^ A_N), data A. A pair at 0 V on both inputs loads nothing, and the
+       stage repeats its last item, as the cell and the Verilog model do
    * - X, X_N
      - functions PC & IQ and PC & IQN, each with a combinational positive-unate arc from PC
    * - PC, PCN

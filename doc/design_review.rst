@@ -355,8 +355,9 @@ The last column gives the check that covers a row today or, where nothing is bui
    * - U
      - With A and A_N both at 0 V through a cycle, the cell and the Verilog model repeat the last item, while the latch of the Liberty gives X_N = PC.
      - minor
-     - None yet, with row L: an enable of PCN & (A ^ A_N) is to be tried.
-     - Not covered yet.
+     - The latch is enabled by PCN & (A ^ A_N), so a pair at 0 V on both inputs loads nothing.
+       ``signoff`` liberty and arcs pass with it.
+     - ``tests/test_clocked.py``, the latch case.
    * - V
      - Five bisection steps over the bracket left 0.42 ns at 4 ns and 1.67 ns at 16 ns, so every setup at 16 ns read 5.00 ns.
      - minor

@@ -589,7 +589,7 @@ def test_clocked_latch_and_functions():
     cell = library(clocked_result()).one("cell", "ierl_hv_buf")
     latch = cell.one("latch")
     assert latch.args == ["IQ", "IQN"]
-    assert latch.attributes["enable"] == "PCN"
+    assert latch.attributes["enable"] == "PCN & (A ^ A_N)"
     assert latch.attributes["data_in"] == "A"
     assert cell.one("pin", "X").attributes["function"] == "PC & IQ"
     assert cell.one("pin", "X_N").attributes["function"] == "PC & IQN"
