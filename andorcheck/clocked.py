@@ -268,13 +268,17 @@ def arc_figures(wave, clocking, items, vdd, load, leakage_w):
     return found
 
 
-def input_charges(wave, changes, data_ramp):
+def input_charges(wave, items, changes, data_ramp):
     """Charge in fC that A and A_N each draw over every edge of the pair, with A's new
-    value."""
+    value. A repeated item has no edge and is left out."""
     found = []
-    for time, new in changes:
+    value = items[0]
+    for time, new in sorted(changes):
+        if new == value:
+            continue
         t0, t1 = time - data_ramp, time + data_ramp
         found.append((new, charge(wave, "i_a", t0, t1), charge(wave, "i_a_n", t0, t1)))
+        value = new
     return found
 
 
@@ -459,7 +463,7 @@ class ClockedCharacteriser:
                                              "cycles": faults})
                         continue
                     cycles += arc_figures(wave, clocking, ARC_ITEMS, vdd, load, mean_leakage)
-                    charges += input_charges(wave, changes, data_ramp)
+                    charges += input_charges(wave, ARC_ITEMS, changes, data_ramp)
                 except ClockedError as error:
                     raise ClockedError(f"{here}, {arrival} arrival: {error}") from None
             try:

@@ -741,17 +741,21 @@ Sign-off
 In ``signoff run`` on commit 74c55d6 the liberty, lef and rebuilt checks pass for ierl_hv_buf.
 Its arcs check re-simulated 74 items of the cell at both corners: 20 transitions, 20 delays,
 8 capacitances, 8 setups, 8 holds, 6 leakage states and 4 energies. All pass but two fall delays
-of X at ss and 4 ns, which remain open. ``signoff`` holds PC at VDD for its whole step before the fall, and
-after so long a top the fall is faster than after the one-ramp top of the characteriser, which
-stands in for a sinusoid. Runs of the arc bench at ss, 4 ns and 5 fF with early items, and its
-top lengthened for the purpose, gave falls of 1.62, 1.59, 1.55 and 1.52 ns after tops of 1, 2, 4
-and 8 ramps, against 1.51 ns in ``signoff``. The characteriser keeps the slower figure.
+of X at ss and 4 ns, which remain open. ``signoff`` holds PC at VDD for its whole step before the
+fall, and after so long a top the fall is faster than after the one-ramp top of the characteriser,
+which stands in for a sinusoid. Runs of the arc bench at ss, 4 ns and 5 fF with early items gave
+falls of 1.62, 1.59, 1.55 and 1.52 ns after tops of 1, 2, 4 and 8 ramps, against 1.51 ns in
+``signoff``. They were made while the characteriser was written, with a length of the top that the
+committed code no longer takes, so only the first figure can be rerun from it. The characteriser
+keeps the slower figure.
 
 The logic check cannot judge the cell. It moves PC and PCN by linear edges of a 120th of its
 step and holds each vector for the rest of the step. The stage flips only on ramps slower than
 1 ns and without a long dwell at either rail, so at each step tried it loses the flip of step 4,
 the first 1 after 0s. ``signoff run --only logic`` with ``step_ns`` of 60, 500, 1200, 3000 and 7200
-on a copy of the configuration failed at that step each time. ``tests/test_clocked_crosscheck.py``
+on a copy of the configuration, with a first draft of the Liberty made before the
+characteriser, failed at that step each time. The ``signoff run`` of commit 74c55d6, whose step
+comes from its Liberty, fails at the same step. ``tests/test_clocked_crosscheck.py``
 shows the two limits on the extracted cell: ramps of 1 ns lose items, and so do ramps of 5 ns
 with 100 ns at each rail, while ramps of 5 ns with no dwell pass. The item stays open with a
 reason that starts with ``tool:``, and the pipeline bench stands in with its binding rows

@@ -305,13 +305,13 @@ def test_arc_figures_leave_residual():
 
 
 def test_input_charges():
-    # triangles of 2 ns at each edge, and one at 20 ns outside both windows
+    # triangles of 2 ns at each edge, and one at 20 ns under a repeated item, which has no edge
     wave = waveform(i_a=[(0.0, 0.0), (9.0, 0.0), (10.0, -2e-6), (11.0, 0.0), (19.0, 0.0),
                          (20.0, -5e-6), (21.0, 0.0), (29.0, 0.0), (30.0, 1e-6), (31.0, 0.0),
                          (40.0, 0.0)],
                     i_a_n=[(0.0, 0.0), (9.0, 0.0), (10.0, 1.5e-6), (11.0, 0.0), (29.0, 0.0),
                            (30.0, -3e-6), (31.0, 0.0)])
-    found = clocked.input_charges(wave, [(10.0, 1), (30.0, 0)], 2.0)
+    found = clocked.input_charges(wave, (0, 1, 1, 0), [(10.0, 1), (20.0, 1), (30.0, 0)], 2.0)
     assert [entry[0] for entry in found] == [1, 0]
     assert [entry[1:] for entry in found] == [pytest.approx((2.0, -1.5)),
                                               pytest.approx((-1.0, 3.0))]
