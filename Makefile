@@ -7,7 +7,7 @@ STATIC_CELLS := hv_inv hv_tap hv_fill
 CELLS := $(STATIC_CELLS) ierl_hv_buf
 CONFIG := signoff/andorcheck.toml
 
-.PHONY: all library rowcheck decks characterise views study window signoff test clean
+.PHONY: all library rowcheck decks extract characterise views study window sweep signoff test clean
 
 all: rowcheck decks characterise
 
@@ -24,8 +24,10 @@ decks: library
 	    --cdl cells/$$cell.cdl --out build/decks/$$cell || status=1; \
 	done; exit $$status
 
-characterise: library
+extract: library
 	signoff extract $(CONFIG) $(CELLS)
+
+characterise: extract
 	$(PYTHON) -m andorcheck.characterise $(CELLS)
 
 # copy rebuilt abstracts, Liberty and Verilog over the committed ones after a change
@@ -37,9 +39,18 @@ views: characterise
 study:
 	$(PYTHON) -m andorcheck.study
 
-# node capacitance window of ierl_hv_buf on the pipeline bench, at both signed-off corners
-window: library
+# node capacitance window of ierl_hv_buf on the pipeline bench at both signed-off corners, with
+# its edges run at ff, sf and fs
+window: extract
 	$(PYTHON) -m andorcheck.window
+
+# pipeline of each power-clocked cell at ff, sf and fs over T = 5 to 50 ns; writes the committed
+# table doc/sweeps/CELL.txt, from which the CI tests take the worst T of each corner
+CLOCKED_CELLS := ierl_hv_buf
+sweep: extract
+	@status=0; for cell in $(CLOCKED_CELLS); do \
+	  $(PYTHON) -m andorcheck.sweep $$cell || status=1; \
+	done; exit $$status
 
 signoff: characterise
 	signoff run $(CONFIG)

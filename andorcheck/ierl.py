@@ -137,7 +137,7 @@ def ierl_hv_buf(subckt, devices):
     _check_region(subckt, devices)
     dev = {name: devices[subckt.device(name).name] for name in (
         "MP1", "MP2", "MN1", "MN2", "MN3", "MN4", "MN5", "MN6", "MN7", "MN8", "MN9", "MN10",
-        "MCA", "MCB")}
+        "MCA", "MCB", "MN13", "MN14")}
     for name in ("MN3", "MN4", "MN6", "MN8", "MN9", "MN10", "MN1", "MN2"):
         if dev[name].height != dev["MN1"].height:
             raise LayoutError(f"{subckt.name}: {name} must be as wide as MN1 to share diffusion")
@@ -163,6 +163,9 @@ def ierl_hv_buf(subckt, devices):
     terms.add_pads(n10, ["PCN"] * 3)
     terms.add_pads(n4, ["A_N"])
 
+    clear_b, x = _single(canvas, dev["MN14"], x + DEVICE_GAP)
+    terms.add_strips(clear_b, ["NB", "VSS"])
+
     # latch
     latch_x = x + DEVICE_GAP
     (n2, n1), x = _chain(canvas, [dev["MN2"], dev["MN1"]], latch_x)
@@ -171,6 +174,8 @@ def ierl_hv_buf(subckt, devices):
                           template.PMOS_BOTTOM)
 
     # NMOS row, right half
+    clear_a, x = _single(canvas, dev["MN13"], x + DEVICE_GAP)
+    terms.add_strips(clear_a, ["VSS", "NA"])
     chain_p, x = _chain(canvas, [dev["MN3"], dev["MN9"], dev["MN6"]], x + DEVICE_GAP)
     n3, n9, n6 = chain_p
     terms.add_strips(n3, ["X", "C3"])
@@ -259,7 +264,11 @@ def ierl_hv_buf(subckt, devices):
     for net in ("NB", "NA"):
         xs = terms.x_of(net)
         wire.line(xs[0] - ENDCAP, xs[-1] + ENDCAP, NA_TRACK)
-    _latch(wire, canvas, n2, n1, p2, p1, p_y)
+    x_gate, xn_gate = _latch(wire, canvas, n2, n1, p2, p1, p_y)
+    # X on a bare Via1, X_N on the cross column, which the Metal2 may not pass by more
+    # than its own width, or it comes within M2.b of the PC column
+    _clear(wire, clear_b, x_gate, ENDCAP)
+    _clear(wire, clear_a, xn_gate, M2_HALF)
     canvas.pin("Metal1", "X_N", left_end, x_y - LINE_WIDTH // 2, p2.strips[0].right,
                x_y + LINE_WIDTH // 2)
     canvas.pin("Metal1", "X", p1.strips[-1].left, x_y - LINE_WIDTH // 2, right_end,
@@ -280,6 +289,26 @@ def _pad_landing(wire, pad, cx):
         wire.m1(left, pad.bottom, right, PAD_TOP)
     else:
         wire.m1(left, PMOS_PAD_BOTTOM, right, pad.top)
+
+
+def _clear(wire, placed, target_x, target_reach):
+    """Gate of a clear, MN14 left of the latch or MN13 right of it, joined on Metal2 at the
+    height of the gate vias to its landing in the latch, which the Metal2 passes by
+    target_reach. The via sits on the side of the pad that faces the latch, so that the
+    Metal2 keeps M2.b from the column of the drain."""
+    pad = placed.gate_metal[0]
+    margin = VIA + template.VIA1_M1_ENCLOSURE
+    via_x = pad.right - margin if target_x > pad.right else pad.left + margin
+    via_x = via_x // template.GRID * template.GRID
+    # Metal1 no wider than the pad: a device narrower than 0.3 um has its pad lower, where a
+    # landing as wide as PAD_WIDTH would come within M1.b of the strips
+    wire.m1(pad.left, pad.bottom, pad.right, PAD_TOP)
+    wire.via1(via_x, PAD_VIA_Y, m1_along="x")
+    if target_x > via_x:
+        left, right = via_x - ENDCAP, target_x + target_reach
+    else:
+        left, right = target_x - target_reach, via_x + ENDCAP
+    wire.m2(left, PAD_VIA_Y - M2_HALF, right, PAD_VIA_Y + M2_HALF)
 
 
 def _latch(wire, canvas, n2, n1, p2, p1, p_y):
@@ -330,3 +359,9 @@ def _latch(wire, canvas, n2, n1, p2, p1, p_y):
     wire.via1(out_x, CROSS_Y)
     wire.m2(out_x - ENDCAP, CROSS_Y - M2_HALF, cross_x + M2_HALF, CROSS_Y + M2_HALF)
     wire.column(cross_x, CROSS_Y, PMOS_PAD_VIA_Y)
+
+    # landings for the gates of the clears: X on the left of its gate column, clear of the
+    # PC column, and X_N on the cross column, which already holds a Via1 at that height
+    x_gate = gate_left + SIDE
+    wire.via1(x_gate, PAD_VIA_Y, m1_along="y")
+    return x_gate, cross_x

@@ -164,6 +164,7 @@ def ierl_figures(wave, vdd):
     items = data_items(wave, ramp)
     mismatches = []
     residuals = []
+    highs = []
     for stage in range(1, STAGES + 1):
         for n in range(1, len(items)):
             peak = (2 * n + stage) * ramp
@@ -171,7 +172,8 @@ def ierl_figures(wave, vdd):
             if trough > wave.stop:
                 break
             true, false = (f"x{stage}", f"x{stage}_n") if items[n] else (f"x{stage}_n", f"x{stage}")
-            if wave.at(true, peak) < HIGH * vdd or wave.at(false, peak) > LOW * vdd:
+            highs.append(wave.at(true, peak))
+            if highs[-1] < HIGH * vdd or wave.at(false, peak) > LOW * vdd:
                 mismatches.append((stage, n))
             for rail in (f"x{stage}", f"x{stage}_n"):
                 residuals.append((wave.at(rail, trough), stage, n, rail))
@@ -212,6 +214,7 @@ def ierl_figures(wave, vdd):
         "residual_item": worst[2],
         "residual_rail": worst[3],
         "residual_table": residuals,
+        "lowest_high_pct": 100 * min(highs) / vdd,
         "energy_fj": total / STAGES / cycles * 1e15,
         "pc_energy_j": pc_energy,
         "vss_share_pct": 100 * vss_energy / total,

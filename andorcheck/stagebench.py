@@ -268,16 +268,17 @@ def flip(setting, deck_path):
 
 # pipeline bench at corners that signoff does not sign off
 
-def own_corner(deck_path, netlist, process, vdd, temp, ramp, folder):
+def own_corner(deck_path, netlist, process, vdd, temp, ramp, folder, cadd=0.0):
     """The pipeline bench on the extracted cell at a process, supply and temperature of the
-    project's own choosing, such as the fast corner of the architecture."""
+    project's own choosing, such as the fast corner of the architecture, with cadd farads
+    added at nodes A and B of every stage."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     netlist = Path(netlist)
     if not netlist.is_file():
         raise BenchError(f"no extracted netlist {netlist}; run make characterise first")
     body = Path(deck_path).read_text().split("\n", 1)[1]
     body = re.sub(r"^\.end\s*$", "", body, flags=re.M)
-    params = f".param vdd={vdd:g} tr={ramp:.6e}"
+    params = f".param vdd={vdd:g} tr={ramp:.6e} cadd={cadd:.6e}"
     deck = "\n".join([f"* pipeline bench at mos_{process}, {vdd:g} V, {temp:g} C",
                       f".lib {kit}/libs.tech/ngspice/models/cornerMOShv.lib mos_{process}",
                       f".temp {temp:g}", ".option seed=1", params,

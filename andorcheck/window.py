@@ -119,6 +119,41 @@ def window(result):
     return least, greatest
 
 
+def five_corner_window(result, edge_passes):
+    """Narrows the window of the signed-off corners from each end, a step at a time, until
+    its edge also passes edge_passes, the pipeline at the corners beyond sign-off."""
+    steps = [step for step in sorted(result) if result[step]]
+    low, high = 0, len(steps) - 1
+    while low <= high and not edge_passes(steps[low]):
+        low += 1
+    while high > low and not edge_passes(steps[high]):
+        high -= 1
+    if low > high:
+        raise WindowError("no step of the window passes at the corners beyond sign-off")
+    return steps[low], steps[high]
+
+
+def beyond_passes(netlist, folder):
+    """edge_passes for five_corner_window: every output right and every residual within the
+    limit at ff, sf and fs over the sweep's ramp times, one result kept for each step."""
+    from . import sweep as ramp_sweep
+
+    kept = {}
+
+    def passes(step):
+        if step not in kept:
+            runs = ramp_sweep.run("ierl_hv_buf", netlist, tuple(ramp_sweep.CORNERS),
+                                  ramp_sweep.RAMPS_NS, folder, cadd_ff=step)
+            kept[step] = all(figures["mismatches"] == 0
+                             and figures["residual_pct"] <= ramp_sweep.RESIDUAL_LIMIT_PCT
+                             for _, _, figures in runs)
+            print(f"window: cadd {step:+.2f} fF {'passes' if kept[step] else 'fails'} at "
+                  f"{', '.join(ramp_sweep.CORNERS)}", flush=True)
+        return kept[step]
+
+    return passes
+
+
 def sweep(config, corners, steps, folder):
     values_path = Path(folder) / "spec" / "values.csv"
     cadd = ",".join(f"{step:g}f" for step in steps)
@@ -155,11 +190,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m andorcheck.window")
     parser.add_argument("--config", default="signoff/andorcheck.toml")
     parser.add_argument("--corners", default="tt_3p30V_25C,ss_3p00V_125C")
-    # at -1.0 fF the total capacitance of NA nears zero at low voltage, where the gate
-    # capacitor is depleted, and ngspice stops at ss with a time step too small
-    parser.add_argument("--low", type=float, default=-0.75, help="first step in fF")
-    parser.add_argument("--high", type=float, default=1.0, help="last step in fF")
+    # with the gate capacitors of 1.0 by 0.68 um, -1.0 fF brought the total capacitance of NA
+    # near zero at low voltage, where the gate capacitor is depleted, and ngspice stopped at ss
+    # with a time step too small; the capacitors of 1.0 by 0.8 um hold about 0.5 fF more
+    parser.add_argument("--low", type=float, default=-1.25, help="first step in fF")
+    parser.add_argument("--high", type=float, default=1.25, help="last step in fF")
     parser.add_argument("--folder", default="build/signoff/andorcheck.sim.pipeline")
+    parser.add_argument("--netlist", default="build/extracted/ierl_hv_buf.spice",
+                        help="extracted cell for the runs beyond sign-off")
+    parser.add_argument("--signed-off-only", action="store_true",
+                        help="leave out the edges at ff, sf and fs")
     args = parser.parse_args(argv)
     count = round((args.high - args.low) / STEP_FF)
     steps = [round(args.low + i * STEP_FF, 6) for i in range(count + 1)]
@@ -171,11 +211,19 @@ def main(argv=None):
         result = verdicts(values, rows, corners, steps, ramps)
         print(table(values, result, corners, steps, ramps, "pipeline_residual", "pipeline_match"))
         least, greatest = window(result)
-    except WindowError as error:
+        print(f"window: {least:+.2f} to {greatest:+.2f} fF around the drawn cell at "
+              f"{', '.join(corners)}, middle {(least + greatest) / 2:+.3f} fF", flush=True)
+        if not args.signed_off_only:
+            if not Path(args.netlist).is_file():
+                raise WindowError(f"no extracted netlist {args.netlist}")
+            least, greatest = five_corner_window(
+                result, beyond_passes(args.netlist, Path(args.folder) / "beyond"))
+            print(f"window: {least:+.2f} to {greatest:+.2f} fF around the drawn cell at "
+                  f"five corners, middle {(least + greatest) / 2:+.3f} fF")
+    except ValueError as error:
+        # WindowError, or the SweepError of a run beyond sign-off that failed
         print(f"window: {error}", file=sys.stderr)
         return 1
-    print(f"window: {least:+.2f} to {greatest:+.2f} fF around the drawn cell, "
-          f"middle {(least + greatest) / 2:+.3f} fF")
     return 0
 
 

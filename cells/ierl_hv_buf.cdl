@@ -1,6 +1,7 @@
 * ierl_hv_buf: IERL buffer and inverter after the Tsinghua paper, section 3.1
 * NA and NB are the sampled nodes A and B of the paper. MCA and MCB are gate
-* capacitors that set them inside the window measured by the pipeline bench.
+* capacitors that set them inside the window measured by the pipeline bench. MN13 and
+* MN14 clear node A while X_N is high and node B while X is high.
 .SUBCKT ierl_hv_buf A A_N X X_N PC PCN VDD VSS
 *.PININFO A:I A_N:I X:O X_N:O PC:I PCN:I VDD:B VSS:B
 MP1 X X_N PC VDD sg13_hv_pmos w=2.0u l=0.4u ng=1 m=1
@@ -15,6 +16,8 @@ MN7 NB PC X_N VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 MN8 PC NB X_N VSS sg13_hv_nmos w=2.0u l=0.45u ng=2 m=1
 MN9 C3 PCN PC VSS sg13_hv_nmos w=3.0u l=0.45u ng=3 m=1
 MN10 C4 PCN PC VSS sg13_hv_nmos w=3.0u l=0.45u ng=3 m=1
-MCA VSS NA VSS VSS sg13_hv_nmos w=1.0u l=0.68u ng=1 m=1
-MCB VSS NB VSS VSS sg13_hv_nmos w=1.0u l=0.68u ng=1 m=1
+MCA VSS NA VSS VSS sg13_hv_nmos w=1.0u l=0.8u ng=1 m=1
+MCB VSS NB VSS VSS sg13_hv_nmos w=1.0u l=0.8u ng=1 m=1
+MN13 NA X_N VSS VSS sg13_hv_nmos w=0.2u l=0.45u ng=1 m=1
+MN14 NB X VSS VSS sg13_hv_nmos w=0.2u l=0.45u ng=1 m=1
 .ENDS

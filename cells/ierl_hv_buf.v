@@ -25,9 +25,9 @@ module ierl_hv_buf (A, A_N, X, X_N, PC, PCN);
   assign X_N = PC & ~state;
 
   specify
-    (PC => X) = (0.909172, 2.28772);
-    (PC => X_N) = (0.829853, 2.162);
-    $setuphold(posedge PC, A, 4.42708, 0.260417);
-    $setuphold(posedge PC, A_N, 4.42708, 0.260417);
+    (PC => X) = (0.588591, 1.71908);
+    (PC => X_N) = (0.589341, 1.59497);
+    $setuphold(posedge PC, A, 3.38542, -0.520833);
+    $setuphold(posedge PC, A_N, 3.38542, -0.520833);
   endspecify
 endmodule

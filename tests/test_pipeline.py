@@ -185,6 +185,21 @@ def test_false_rail_against_low_threshold(tmp_path, fraction, mismatches):
     assert figures["mismatch_list"] == mismatches
 
 
+@pytest.mark.parametrize("lows, lowest", [
+    ({(2, 12): 0.95, (3, 17): 0.97}, 95.0),
+    ({(2, 12): 0.97, (3, 17): 0.95}, 95.0),
+])
+def test_lowest_high_output_both_orders(tmp_path, lows, lowest):
+    """x2 holds item 5, a 1, at its peak 12T and x3 item 7, a 1, at 17T."""
+    time, vectors = ierl_run()
+    for (stage, ramps), fraction in lows.items():
+        rail = "x2" if stage == 2 else "x3"
+        vectors[rail][index(ramps)] = fraction * VDD
+    figures = post(tmp_path, (time, vectors))
+    assert figures["lowest_high_pct"] == pytest.approx(lowest, rel=1e-9)
+    assert figures["mismatches"] == 0
+
+
 def test_swapped_rails_count_once_per_stage_and_item(tmp_path):
     time, vectors = ierl_run()
     vectors["x3"][index(9)], vectors["x3_n"][index(9)] = VDD, 0.0

@@ -247,3 +247,40 @@ def test_window_empty_sweep():
 def test_window_reaches_end_of_sweep(passing):
     with pytest.raises(WindowError, match="reaches the end"):
         window.window(passing)
+
+
+# edges at the corners beyond sign-off
+
+TT_SS_RESULT = {-0.5: False, -0.25: True, 0.0: True, 0.25: True, 0.5: True, 0.75: False}
+
+
+def edges(failing):
+    asked = []
+
+    def passes(step):
+        asked.append(step)
+        return step not in failing
+
+    return passes, asked
+
+
+def test_five_corner_window_keeps_passing_edges():
+    passes, asked = edges(set())
+    assert window.five_corner_window(TT_SS_RESULT, passes) == (-0.25, 0.5)
+    assert asked == [-0.25, 0.5]
+
+
+@pytest.mark.parametrize("failing, found", [
+    ({-0.25}, (0.0, 0.5)),
+    ({0.5}, (-0.25, 0.25)),
+    ({-0.25, 0.0, 0.5}, (0.25, 0.25)),
+])
+def test_five_corner_window_narrows_from_a_failing_edge(failing, found):
+    passes, _ = edges(failing)
+    assert window.five_corner_window(TT_SS_RESULT, passes) == found
+
+
+def test_five_corner_window_without_a_passing_step():
+    passes, _ = edges({-0.25, 0.0, 0.25, 0.5})
+    with pytest.raises(WindowError, match="no step of the window passes"):
+        window.five_corner_window(TT_SS_RESULT, passes)

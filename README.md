@@ -21,6 +21,8 @@ the extracted netlists at both signed-off corners. The pipeline bench runs four 
 ierl_hv_buf on a two-phase sinusoidal power clock and checks every output against the data and
 its residual after recovery; `andorcheck.pipeline` reads its waveforms. `andorcheck.stagebench`
 runs the setup and hold search and the device-current probe of one recovery as command benches.
+The same pipeline runs at ff, sf and fs in the tests, which gate CI as the signed-off corners
+do.
 
 ## Commands
 
@@ -29,10 +31,12 @@ runs the setup and hold search and the device-current probe of one recovery as c
 | `make` | builds every cell of the library, runs the template check on it and characterises it (GDS, LEF, Liberty and Verilog under `build/`) |
 | `make rowcheck` | holds every built cell to the row template: size, side overhang of NWell, pSD at the sides |
 | `make decks` | runs the power-clock separation deck on every built cell, with its clock pins taken from its CDL |
+| `make extract` | writes each cell's extracted netlist to `build/extracted/` with `signoff extract` |
 | `make characterise` | extracts the cells and characterises them, with the count of ngspice runs |
 | `make test` | builds, runs the template check and the decks, characterises, runs the tests, reruns the template study and runs `signoff run signoff/andorcheck.toml` |
 | `make study` | places the device sets of the central cells in the template and runs the kit's DRC on them |
-| `make window` | sweeps the node capacitance of ierl_hv_buf on its pipeline bench at both signed-off corners and prints the window in which it works |
+| `make window` | sweeps the node capacitance of ierl_hv_buf on its pipeline bench at both signed-off corners, runs the edges of the window at ff, sf and fs, and prints the window in which it works |
+| `make sweep` | runs the pipeline of each power-clocked cell at ff, sf and fs for T = 5 to 50 ns and writes the table `doc/sweeps/CELL.txt`, from which the tests take the worst T of each corner |
 | `make views` | copies the rebuilt LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and `cells/` |
 
 CI runs `.ci/run`, which installs what it needs, calls `make test`, and prints `signoff/pending`
@@ -64,3 +68,4 @@ reason, and that list also names every cell, deck, study and fault that is not b
 | `doc/decks.rst` | the power-clock separation deck: its connectivity, rules, command and limits |
 | `doc/design_review.rst` | the review of the plan, with the test or run that covers each finding |
 | `doc/ci.rst` | measured time of each CI step and the number of tool runs |
+| `doc/sweeps/` | the tables that `make sweep` writes, one for each power-clocked cell, and those of the other clear sizes swept for ierl_hv_buf |
