@@ -24,7 +24,11 @@ CONSTRAINT_CLOCK_NS = (4.0, 16.0)
 CONSTRAINT_DATA_NS = (1.0, 4.0)
 # constraints are bisected until the bracket is no wider than this (ns)
 SEARCH_RESOLUTION_NS = 0.1
-CONSTRAINT_LOAD_FF = 20.0
+# load on both outputs in the constraint trials. Setup grows with the load and hold as the load
+# shrinks (at tt and 4 ns, setup 0.94 to 1.20 ns and hold -0.37 to -0.76 ns from 1 to 40 fF), so
+# hold is taken at the least load of the index. Setup keeps the pipeline's 20 fF, because at ss
+# and 4 ns the stage leaves 40 fF above 10% of VDD at the trough
+CONSTRAINT_LOAD_FF = {"setup": 20.0, "hold": 1.0}
 
 # arc runs: item 0 starts from power-up and is not measured; each output then rises after a
 # flip and after a repeat
@@ -505,7 +509,7 @@ class ClockedCharacteriser:
             items, changes = constraint_case(kind, sense, clocking, data_ramp, offset)
             run_folder = folder / f"{name}_{count[0]:02d}"
             self._run(deck(cell, ports, stage, corner, netlist, clocking, items, changes,
-                           data_ramp, CONSTRAINT_LOAD_FF, TRIAL_STEPS), run_folder)
+                           data_ramp, CONSTRAINT_LOAD_FF[kind], TRIAL_STEPS), run_folder)
             return not cycle_faults(read_wave(run_folder), clocking, items, corner.vdd)
 
         try:

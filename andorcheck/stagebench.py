@@ -117,7 +117,9 @@ def search_deck(setting, shift):
              f"x1 a a_n x1 x1_n pc pcn vdd 0 {CELL}",
              f"x2 x1 x1_n x2 x2_n pcn pc vdd 0 {CELL}",
              f"c1 x1 0 {LOAD}", f"c1n x1_n 0 {LOAD}", f"c2 x2 0 {LOAD}", f"c2n x2_n 0 {LOAD}",
-             ".option method=gear",
+             # at the default reltol one trial at tt, T = 50 ns stopped with a time step too
+             # small at node C4 two nanoseconds into the run
+             ".option method=gear reltol=5e-4",
              f".tran {ramp / 200:.4e} {stop:.4e}",
              ".control", "run",
              "wrdata stage.txt v(pc) v(pcn) v(x1) v(x1_n)",

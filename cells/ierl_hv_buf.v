@@ -27,7 +27,7 @@ module ierl_hv_buf (A, A_N, X, X_N, PC, PCN);
   specify
     (PC => X) = (0.588591, 1.71908);
     (PC => X_N) = (0.589341, 1.59497);
-    $setuphold(posedge PC, A, 3.38542, -0.520833);
-    $setuphold(posedge PC, A_N, 3.38542, -0.520833);
+    $setuphold(posedge PC, A, 3.38542, -0.364583);
+    $setuphold(posedge PC, A_N, 3.38542, -0.364583);
   endspecify
 endmodule

@@ -225,7 +225,6 @@ def test_pin_capacitances_at_one_point(tmp_path):
 
 # setup and hold
 
-CONSTRAINT_LOAD_FF = 20.0
 CONSTRAINT_POINT = (4.0, 1.0)
 PIPELINE_RAMP_NS = 20.0
 BENCH_AGREEMENT = 0.1
@@ -259,7 +258,7 @@ def trial_works(folder, kind, offset):
             measures.append(f"meas tran top_{output}_{n} find v({output}) at={top:.6g}n")
             measures.append(f"meas tran trough_{output}_{n} find v({output}) at={trough:.6g}n")
     values = simulate(folder, f"{CELL} {kind} trial at {offset:.4g} ns", ramp,
-                      CONSTRAINT_LOAD_FF, len(items), data, measures)
+                      clocked.CONSTRAINT_LOAD_FF[kind], len(items), data, measures)
     for n in range(1, len(items)):
         true, false = ("x", "x_n") if items[n] else ("x_n", "x")
         if values[f"top_{true}_{n}"] < 0.9 * VDD or values[f"top_{false}_{n}"] > 0.1 * VDD:
@@ -278,11 +277,13 @@ def test_constraint_at_one_point(kind, tmp_path):
     assert not trial_works(tmp_path / "short", kind, offset - 2 * clocked.SEARCH_RESOLUTION_NS)
 
 
-def test_setup_and_hold_against_the_pipeline_bench(tmp_path):
+def test_setup_and_hold_against_the_pipeline_bench(tmp_path, monkeypatch):
     """The bench times the input's 50% crossing against the start of PC's sinusoidal rise, so
     its figures are moved by half a ramp to PC's 50%. Its input returns to 0 V where the
     characteriser's takes the other value, and its ramps are sinusoids, so the two agree to a
-    tenth of the ramp."""
+    tenth of the ramp. Both searches run with the bench's load."""
+    monkeypatch.setattr(clocked, "CONSTRAINT_LOAD_FF",
+                        {kind: float(stagebench.LOAD.rstrip("f")) for kind in ("setup", "hold")})
     ramp = PIPELINE_RAMP_NS
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech"
     header = tmp_path / "header.sp"
