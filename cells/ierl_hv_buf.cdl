@@ -18,6 +18,6 @@ MN9 C3 PCN PC VSS sg13_hv_nmos w=3.0u l=0.45u ng=3 m=1
 MN10 C4 PCN PC VSS sg13_hv_nmos w=3.0u l=0.45u ng=3 m=1
 MCA VSS NA VSS VSS sg13_hv_nmos w=1.0u l=0.8u ng=1 m=1
 MCB VSS NB VSS VSS sg13_hv_nmos w=1.0u l=0.8u ng=1 m=1
-MN13 NA X_N VSS VSS sg13_hv_nmos w=0.2u l=0.45u ng=1 m=1
-MN14 NB X VSS VSS sg13_hv_nmos w=0.2u l=0.45u ng=1 m=1
+MN13 NA X_N VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+MN14 NB X VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 .ENDS
