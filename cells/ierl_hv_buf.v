@@ -25,9 +25,9 @@ module ierl_hv_buf (A, A_N, X, X_N, PC, PCN);
   assign X_N = PC & ~state;
 
   specify
-    (PC => X) = (0.588591, 1.71908);
-    (PC => X_N) = (0.589341, 1.59497);
-    $setuphold(posedge PC, A, 3.38542, -0.364583);
-    $setuphold(posedge PC, A_N, 3.38542, -0.364583);
+    (PC => X) = (0.590365, 1.43107);
+    (PC => X_N) = (0.590881, 1.36005);
+    $setuphold(posedge PC, A, 3.4375, -0.442708);
+    $setuphold(posedge PC, A_N, 3.4375, -0.442708);
   endspecify
 endmodule

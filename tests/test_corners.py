@@ -87,3 +87,15 @@ def test_sweep_keeps_the_margin():
     least = sweep.margin(sweep.read_table(TABLE))
     assert least is not None, "the sweep has wrong outputs"
     assert least >= sweep.MARGIN_PCT
+
+
+# hot fast-process points outside the five corners of the architecture, where a review probe
+# found the residual over the limit: on a flip, X_N rises while X still recovers and turns the
+# clear of node A on early (design review, row W)
+HOT = {"ff_3p30V_125C_49n": ("ff", 3.3, 125, 49e-9), "ff_3p60V_125C_35n5": ("ff", 3.6, 125, 35.5e-9)}
+
+
+@pytest.mark.parametrize("point", HOT)
+def test_pipeline_at_hot_fast_points(point, tmp_path):
+    process, vdd, temp, ramp = HOT[point]
+    judge(stagebench.own_corner(DECK, NETLIST, process, vdd, temp, ramp, tmp_path / point))
