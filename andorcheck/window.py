@@ -142,13 +142,20 @@ def beyond_passes(netlist, folder):
 
     def passes(step):
         if step not in kept:
-            runs = ramp_sweep.run("ierl_hv_buf", netlist, tuple(ramp_sweep.CORNERS),
-                                  ramp_sweep.RAMPS_NS, folder, cadd_ff=step)
-            kept[step] = all(figures["mismatches"] == 0
-                             and figures["residual_pct"] <= ramp_sweep.RESIDUAL_LIMIT_PCT
-                             for _, _, figures in runs)
-            print(f"window: cadd {step:+.2f} fF {'passes' if kept[step] else 'fails'} at "
-                  f"{', '.join(ramp_sweep.CORNERS)}", flush=True)
+            # a run that stops, as ngspice can when a negative cadd leaves node A with almost
+            # no capacitance at low voltage, gives no verdict, so the step does not pass
+            try:
+                runs = ramp_sweep.run("ierl_hv_buf", netlist, tuple(ramp_sweep.CORNERS),
+                                      ramp_sweep.RAMPS_NS, folder, cadd_ff=step)
+                kept[step] = all(figures["mismatches"] == 0
+                                 and figures["residual_pct"] <= ramp_sweep.RESIDUAL_LIMIT_PCT
+                                 for _, _, figures in runs)
+                verdict = "passes" if kept[step] else "fails"
+            except ramp_sweep.SweepError as error:
+                kept[step] = False
+                verdict = f"fails, {error}"
+            print(f"window: cadd {step:+.2f} fF {verdict} at {', '.join(ramp_sweep.CORNERS)}",
+                  flush=True)
         return kept[step]
 
     return passes

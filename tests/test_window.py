@@ -284,3 +284,20 @@ def test_five_corner_window_without_a_passing_step():
     passes, _ = edges({-0.25, 0.0, 0.25, 0.5})
     with pytest.raises(WindowError, match="no step of the window passes"):
         window.five_corner_window(TT_SS_RESULT, passes)
+
+
+def test_beyond_passes_counts_a_failed_run_as_failing(monkeypatch, tmp_path, capsys):
+    from andorcheck import sweep
+
+    def run(cell, netlist, corners, ramps, folder, cadd_ff=0.0):
+        if cadd_ff < 0:
+            raise sweep.SweepError("1 of 30 runs failed, first: time step too small")
+        return [(corner, ramp, {"mismatches": 0, "residual_pct": 9.99 if cadd_ff else 10.01})
+                for corner in corners for ramp in ramps]
+
+    monkeypatch.setattr(sweep, "run", run)
+    passes = window.beyond_passes(tmp_path / "cell.spice", tmp_path)
+    assert passes(-0.25) is False
+    assert "time step too small" in capsys.readouterr().out
+    assert passes(0.25) is True
+    assert passes(0.0) is False
