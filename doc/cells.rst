@@ -4,8 +4,8 @@ Cells
 The cells are drawn on the 12-track ``HvSite`` row of the row template and use only
 ``sg13_hv_nmos`` and ``sg13_hv_pmos``. Their schematics are the CDL files in ``cells/``. The
 Liberty and Verilog views of the static cells are generated from the netlist that
-``signoff extract`` writes. The Verilog model of ierl_hv_buf is not generated and has no
-Liberty yet.
+``signoff extract`` writes. Those of ierl_hv_buf come from its own characteriser, which its
+section describes under Models.
 
 .. list-table::
    :header-rows: 1
@@ -37,9 +37,9 @@ Liberty yet.
    * - ``ierl_hv_buf``
      - X = A, X_N = !A, taken as PC rises and returned while PC falls
      - A, A_N, X, X_N, PC, PCN, VDD, VSS
-     - 14, listed under ierl_hv_buf below
-     - 40
-     - 96.768 um2
+     - 16, listed under ierl_hv_buf below
+     - 46
+     - 111.2832 um2
 
 ``hv_tap`` and ``hv_fill`` are written to Liberty with their area and ``dont_touch`` and
 ``dont_use`` only. Their extracted netlists hold no device, and their leakage of 0 pW is the
@@ -78,15 +78,16 @@ areas are read from its typical Liberty, ``sg13g2_stdcell_typ_1p20V_25C``.
      - ``sg13g2_fill_1``
      - 1.8144 um2
    * - ``ierl_hv_buf``
-     - 96.768 um2 (40 sites)
+     - 111.2832 um2 (46 sites)
      - not drawn
      - ``sg13g2_dlhq_1``, the kit's latch, with one output
      - 30.8448 um2
 
-ierl_hv_buf has no counterpart in the kit. It takes 3.1 times the area of the kit's latch,
-with two outputs, twelve thick-oxide transistors and two gate capacitors. Its area is the
-``ierl_hv_buf.area_um2`` figure of the ``signoff run`` in ``.ci/run`` on a clean clone of
-commit d98442e.
+ierl_hv_buf has no counterpart in the kit. It takes 3.6 times the area of the kit's latch,
+with two outputs, fourteen thick-oxide transistors and two gate capacitors. Its area is the
+``ierl_hv_buf.area_um2`` figure of the ``signoff run`` on commit c8a9ee2. Before the clears
+MN13 and MN14 it was 96.768 um2 in 40 sites, 3.1 times the latch, in the ``signoff run`` in
+``.ci/run`` on a clean clone of commit d98442e.
 hv_inv takes 1.33 times the area of ``sg13g2_inv_1``. Both are 0.48 um sites, 3 of them for
 hv_inv and 3 for the kit inverter, and the difference is the height: 5.04 um against 3.78 um.
 
@@ -243,9 +244,13 @@ pin to the PC net. The PMOS sit in the row well at VDD.
      - NA, PC, X and NB, PC, X_N
      - 0.6/0.45
      - sample the output onto node A (NA) or B (NB)
+   * - MN13, MN14
+     - NA, X_N, VSS and NB, X, VSS
+     - 0.3/0.45
+     - clear node A while X_N is high and node B while X is high
    * - MCA, MCB
      - VSS, NA, VSS and VSS, NB, VSS
-     - 1.0/0.68
+     - 1.0/0.8
      - gate capacitors that set nodes A and B inside their window
 
 Two sizes depart from the architecture, each because of a run on the extracted cell, and the
@@ -255,19 +260,24 @@ added 2.0 fF to node A, 0.6 fF of it to X, which the schematic pipeline of the a
 not have. In the drawn cell, as ``signoff extract`` writes it for commit 624f5ae, the wiring of
 node A is 2.48 fF, 0.79 fF of it to X. MN5 and MN7 are 0.6 um instead of 0.3 um, which in the
 sweeps made while the cell was sized lowered the residual at ss and T = 5 ns and widened the
-window. The capacitance is a gate capacitor rather than the ideal 2.75 fF of the architecture,
-because ``signoff`` lvs refuses ideal elements. At the 5.6 fF/um2 of the architecture its 0.68
-um2 of gate are about 3.8 fF in inversion.
+window. The capacitance is a gate capacitor rather than the ideal 2.75 fF of the
+architecture, because ``signoff`` lvs refuses ideal elements. At the 5.6 fF/um2 of the
+architecture its 0.8 um2 of gate are about 4.5 fF in inversion. Its length of 0.8 um centres
+the window that the clears moved.
 
 Layout
 ~~~~~~
 
-The cell is 40 sites wide, 19.20 um by 5.04 um, or 96.768 um2. The NMOS row holds, from the
-left, MCB, MN7, the chain MN8 MN10 MN4 on one diffusion, the latch MN2 MN1 under MP2 MP1, the
-chain MN3 MN9 MN6 and then MN5 and MCA. Every strip and gate pad that leaves its device rises
-on a Metal2 column to a Metal1 line above the NMOS row. Only the latch has PMOS, so the rest of
-the row well carries those lines. PC and PCN run across the cell on Metal3 and reach their
-devices through Metal2 columns that carry no other net.
+The cell is 46 sites wide, 22.08 um by 5.04 um, or 111.2832 um2. The NMOS row holds, from the
+left, MCB, MN7, the chain MN8 MN10 MN4 on one diffusion, MN14, the latch MN2 MN1 under MP2 MP1,
+MN13, the chain MN3 MN9 MN6 and then MN5 and MCA. Every strip and gate pad that leaves its
+device rises on a Metal2 column to a Metal1 line above the NMOS row. Only the latch has PMOS,
+so the rest of the row well carries those lines. PC and PCN run across the cell on Metal3 and
+reach their devices through Metal2 columns that carry no other net. The clears sit beside the
+latch, whose columns carry X and X_N, and reach them on Metal2 at the height of the gate vias:
+MN14 the gate column of MN2 and MP2, and MN13 the column that takes X_N to MN1 and MP1. Their
+drains join the lines of nodes A and B on track 6, which therefore run from the clears to the
+gate capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -294,10 +304,10 @@ devices through Metal2 columns that carry no other net.
 The signal pins are 0.24 um tall, not 0.26 um, so that lines on tracks two apart keep M1.b.
 They lie above the NMOS row, in the part of the row well that holds no PMOS, so the template's
 rule for pins between the NMOS and PMOS strips (tracks 4 and 5 only) does not apply to them.
-The internal lines of nodes A and B run on track 6. In ``.ci/run`` on a clean clone of commit
-d98442e, ``signoff`` passed ierl_hv_buf in drc, abutment (every pair and flip with hv_inv,
-hv_tap, hv_fill and itself), lvs, pex, lef and original. Its logic, liberty and arcs items
-stand in the pending list, because its power-clocked model and Liberty are the next issue.
+The internal lines of nodes A and B run on track 6. In the ``signoff run`` on commit c8a9ee2,
+``signoff`` passed ierl_hv_buf in drc, abutment (every pair and flip with hv_inv, hv_tap,
+hv_fill and itself), lvs, pex, lef and original. Its logic and two of its arcs stand in the
+pending list, as its section Models describes.
 
 Pipeline bench
 ~~~~~~~~~~~~~~
@@ -344,11 +354,11 @@ Node-A window
 ~~~~~~~~~~~~~
 
 ``make window`` adds a capacitance cadd at nodes A and B of every stage of the pipeline bench
-and runs it through ``signoff sim`` at both corners and T = 5, 20 and 50 ns. A step works when
-the binding rows hold at all six. The table gives the worst residual in % of VDD, with the
-number of wrong outputs where there are any. The run is ``python3 -m andorcheck.window`` on
-commit 78fb023, the sizes above, before ``make window`` existed, and the finer runs below were
-made on the same commit.
+and runs it through ``signoff sim`` at both signed-off corners and T = 5, 20 and 50 ns. A step
+works when the binding rows hold at all six. The two edges found there are then run at ff, sf
+and fs over T = 5 to 50 ns in 5 ns steps, and an edge that fails there moves inward by a step.
+The table gives the worst residual in % of VDD at the signed-off corners, with the number of
+wrong outputs where there are any. The run is ``make window`` on the cell of commit 8a7c049.
 
 .. list-table::
    :header-rows: 1
@@ -361,35 +371,51 @@ made on the same commit.
      - ss, 20 ns
      - ss, 50 ns
      - result
-   * - -0.75
-     - 0.17
+   * - -1.25
+     - 0.19
      - 0.01
      - 0.00
-     - 11.98
-     - 0.04
+     - 11.43
+     - 0.05
      - 0.01
      - fails
-   * - -0.50
+   * - -1.00
+     - 0.16
+     - 0.01
+     - 0.00
+     - 9.71
+     - 0.04
+     - 0.01
+     - works
+   * - -0.75
      - 0.14
      - 0.01
      - 0.00
-     - 9.68
+     - 8.15
+     - 0.04
+     - 0.01
+     - works
+   * - -0.50
+     - 0.13
+     - 0.01
+     - 0.00
+     - 6.76
      - 0.04
      - 0.01
      - works
    * - -0.25
-     - 0.13
+     - 0.12
      - 0.01
      - 0.00
-     - 7.65
+     - 5.57
      - 0.03
      - 0.01
      - works
    * - +0.00
-     - 0.12
+     - 0.11
      - 0.01
      - 0.00
-     - 5.93
+     - 4.56
      - 0.03
      - 0.01
      - works
@@ -397,47 +423,67 @@ made on the same commit.
      - 0.11
      - 0.01
      - 0.00
-     - 4.53
+     - 3.73
      - 0.03
      - 0.01
      - works
    * - +0.50
-     - 0.10 (12 wrong)
+     - 0.11
      - 0.01
      - 0.00
-     - 3.40
+     - 3.05
+     - 0.03
+     - 0.01
+     - works
+   * - +0.75
+     - 0.11
+     - 0.01
+     - 0.00
+     - 2.52
      - 0.03
      - 0.00
-     - fails
-   * - +0.75
-     - 1.04 (23 wrong)
-     - 0.01 (11 wrong)
-     - 0.00 (16 wrong)
-     - 2.65 (13 wrong)
+     - works
+   * - +1.00
+     - 0.11
+     - 0.01
+     - 0.00
+     - 2.19 (9 wrong)
      - 0.02
      - 0.00
      - fails
-   * - +1.00
-     - 0.09 (20 wrong)
-     - 0.01 (14 wrong)
-     - 0.00 (20 wrong)
-     - 1.62 (20 wrong)
+   * - +1.25
+     - 0.11
+     - 0.01
+     - 0.00
+     - 1.80 (8 wrong)
      - 0.02
      - 0.00
      - fails
 
-The window runs from cadd = -0.50 fF to +0.25 fF in the steps of the sweep. ``signoff sim`` in
-0.05 fF steps at the binding case of each edge put the edges between -0.55 and -0.50 fF (the
-residual at ss and 5 ns: 10.12% and 9.68%) and between +0.40 and +0.45 fF (11 wrong outputs at
-tt and 5 ns at +0.45 fF). The middle of that window lies at about -0.05 fF, so the drawn cell
-sits within one fine step of it. The lower edge is set by the residual at ss and the upper by a
-stale node A that keeps MN6 on while PC rises, as in the architecture. A step of -1.0 fF stops
-ngspice at ss with a time step too small at NA, so the sweep starts at -0.75 fF.
+At tt and ss the window runs from cadd = -1.00 fF to +0.75 fF in the steps of the sweep. The
+lower edge is set by the residual at ss and 5 ns, the upper by wrong outputs at ss and 5 ns.
+Beyond sign-off the lower edge is thinner. At -1.00 fF the residual at ff reaches 9.92% at
+40 ns, and the run at sf and 30 ns stops with a time step too small at node A, where the
+negative cadd leaves almost no capacitance at low voltage, so that step gives no verdict and
+counts as failing. At -0.75 fF the highest residual at ff, sf and fs is 8.20% (ff, 35 ns), and
+at +0.75 fF 0.75% (ff, 30 ns), with no wrong output. The window common to the five corners is
+therefore -0.75 to +0.75 fF, and its middle is the drawn cell.
+
+The clears moved the window. Without them, in ``python3 -m andorcheck.window`` on commit
+78fb023, it ran from -0.50 to +0.25 fF, and its upper edge was a stale node A that kept MN6 on
+while PC rose at tt and 5 ns. The same command with ``--low -0.75 --high 4.0``, at tt and ss
+only, on a version of the cell with 0.2 um clears and MCA and MCB at 1.0 by 0.68 um, which was
+not committed, found it working from -0.25 to +1.25 fF, middle +0.50 fF, with wrong outputs at
+ss and 5 ns from +1.50 fF. Lengthening MCA and MCB to 0.8 um lowered the residual at ss and 5 ns
+from 6.98% to 4.56%, the figure of that version at about +0.5 fF. With the clears at 0.3 um the
+window of the drawn cell has its middle at -0.125 fF at tt and ss and at 0 fF over the five
+corners.
 
 Results
 ~~~~~~~
 
-The figures come from the ``signoff run`` of ``.ci/run`` on a clean clone of commit d98442e.
+The figures come from the ``signoff run`` on commit c8a9ee2, the cell of commit 8a7c049 with
+its rebuilt views.
 
 .. list-table::
    :header-rows: 1
@@ -457,33 +503,33 @@ The figures come from the ``signoff run`` of ``.ci/run`` on a clean clone of com
      - 0
      - 0
    * - worst residual (% of VDD)
-     - 0.12
+     - 0.11
      - 0.01
      - 0.00
-     - 5.93
+     - 4.56
      - 0.03
      - 0.01
    * - delay PC to X (ps)
-     - 1000
-     - 1075
-     - 627
-     - 1368
-     - 2105
-     - 1904
+     - 775
+     - 644
+     - 476
+     - 1308
+     - 1372
+     - 1157
    * - energy per stage and period (fJ)
-     - 156.7
-     - 385.5
-     - 914.6
+     - 150.4
+     - 372.6
+     - 857.4
      - 136.7
-     - 166.5
-     - 382.3
+     - 173.4
+     - 376.6
    * - share to VSS (%)
-     - 77.8
-     - 97.0
-     - 99.4
-     - 64.5
-     - 89.7
-     - 97.6
+     - 74.3
+     - 95.6
+     - 98.6
+     - 62.7
+     - 88.1
+     - 96.5
    * - hv_inv chain, energy per stage and period (fJ)
      - 89.5
      - 89.6
@@ -494,7 +540,9 @@ The figures come from the ``signoff run`` of ``.ci/run`` on a clean clone of com
 
 The energy of ierl_hv_buf grows with T instead of falling as 1/T, and from 20 ns it is several
 times that of the static chain. Almost all of it goes to VSS. The schematic pipeline of the
-architecture gave 154, 428 and 1008 fJ at tt, with other data and the narrower MN5 to MN8. The flip bench
+architecture gave 154, 428 and 1008 fJ at tt, with other data and the narrower MN5 to MN8. The
+cell without clears and with 0.68 um gate capacitors drew 156.7, 385.5 and 914.6 fJ at tt in the
+run of commit d98442e, so the clears cost no energy there. The flip bench
 (``python3 -m andorcheck.stagebench flip``) probes MN4, the three fingers of MN10 and MN2 of
 stage 2 with 0 V sources in a copy of the extracted cell. Between 6T and 7T stage 2 returns a 1
 while stage 1 evaluates the 0 that follows, and between 4T and 5T it returns a 1 that is
@@ -511,28 +559,28 @@ repeated.
      - ss, 20 ns
      - ss, 50 ns
    * - MN4 into X_N after a flip (fC)
-     - 54.4
-     - 364.2
-     - 922.8
-     - 20.5
-     - 149.4
-     - 452.1
+     - 65.0
+     - 408.5
+     - 990.6
+     - 19.2
+     - 183.5
+     - 491.3
    * - MN10 from PC after a flip (fC)
-     - 26.8
-     - 336.6
-     - 897.0
-     - -3.0
-     - 125.7
-     - 428.4
+     - 37.4
+     - 380.9
+     - 964.7
+     - -4.4
+     - 159.8
+     - 467.6
    * - MN2 into VSS after a flip (fC)
-     - 39.8
-     - 348.6
-     - 906.9
-     - 8.3
-     - 136.3
-     - 438.4
+     - 49.0
+     - 351.5
+     - 850.4
+     - 8.4
+     - 160.4
+     - 431.9
    * - MN4 into X_N after a repeat (fC)
-     - 0.09
+     - 0.08
      - 0.06
      - 0.06
      - 0.10
@@ -568,27 +616,30 @@ resolution). In the pipeline the input rises T/2 before and falls T/2 after that
      - ss, 20 ns
      - ss, 50 ns
    * - setup (ns)
-     - -1.72
-     - -6.88
-     - -18.75
+     - -1.88
+     - -7.50
+     - -20.31
      - -1.72
      - -7.50
-     - -18.75
+     - -20.31
    * - hold (ns)
+     - 2.19
+     - 7.50
+     - 15.62
      - 2.34
-     - 9.38
-     - 23.44
-     - 2.34
-     - 8.75
-     - 21.88
+     - 8.12
+     - 18.75
 
 The setup is negative: the input may arrive up to about a third of T after PC starts to rise,
-because MN9 and MN10 still conduct while PCN falls. The hold is not: the input must stay
-until 15T/32 after that point at tt and 14T/32 at ss and 20 or 50 ns, while in the pipeline it
-falls at T/2. The margin is one or two bisection steps, and an input that falls T/16 earlier
-than in the pipeline fails at tt. Each figure is the same at both corners to within one step. The bench also prints
-both margins as a share of T, and binding rows hold each at 0 or more, so a search that does
-not run fails the spec check instead of leaving a stretch row unmeasured.
+because MN9 and MN10 still conduct while PCN falls. The hold is not: the input must stay until
+14T/32 after that point at tt and 5 ns, and 15T/32 at ss and 5 ns, while in the pipeline it
+falls at T/2. The margin is least at ss and 5 ns, one bisection step, and grows with T to six
+steps. On the cell without clears, at commit d98442e, it was one or two steps at every point.
+Each figure is the same at both corners to within two steps. The bench also prints both margins
+as a share of T, and binding rows hold each at 0 or more, so a search that does not run fails
+the spec check instead of leaving a stretch row unmeasured. One trial at tt and 50 ns stopped
+with a time step too small at node C4 at the default tolerance, and the search decks run at a
+relative tolerance of 5e-4.
 
 Models
 ~~~~~~
@@ -662,7 +713,10 @@ that ``signoff extract`` writes, with the folders, threads and seed of the stati
      - power from every source at the operating point with PC at 0 V or VDD and each item.
        ``cell_leakage_power`` is the mean of the four states
    * - setup and hold
-     - 2 by 2, PC at 4 and 16 ns, the pair at 1 and 4 ns, 20 fF on both outputs. Setup brings
+     - 2 by 2, PC at 4 and 16 ns, the pair at 1 and 4 ns. Setup grows with the load and hold as
+       the load shrinks, so setup is found with 20 fF, the pipeline's load, on both outputs and
+       hold with 1 fF, the least of the index. 40 fF would give a larger setup, but at ss and
+       4 ns the stage leaves 40 fF above 10% of VDD at the trough. Setup brings
        the new item before PC's 50% rise. Hold brings the old item at the middle of the top
        before and takes it away after PC's 50% rise. A trial works when every cycle shows its
        item above 90% of VDD at the middle of the top, the other output below 10%, and both
@@ -691,36 +745,38 @@ sinusoids passes.
      - tt
      - ss
    * - PC to X, rise and fall at 8 ns and 20 fF (ns)
-     - 0.909, 2.288
-     - 1.785, 3.266
+     - 0.590, 1.431
+     - 1.141, 3.108
    * - PC to X_N, rise and fall at 8 ns and 20 fF (ns)
-     - 0.830, 2.162
-     - 1.681, 3.091
+     - 0.591, 1.360
+     - 1.137, 2.988
    * - setup of a rising and a falling A at 4 ns and 1 ns (ns)
-     - 1.25, 1.20
-     - 1.35, 1.30
+     - 1.09, 1.09
+     - 1.25, 1.25
    * - hold of a rising and a falling A at 4 ns and 1 ns (ns)
-     - 0.03, 0.26
-     - 0.49, 0.65
+     - -0.44, -0.44
+     - 0.26, 0.34
    * - setup and hold of a rising A at 16 ns and 1 ns (ns)
-     - 4.06, -1.22
-     - 4.06, -1.22
+     - 2.71, -1.22
+     - 3.59, -1.07
    * - capacitance of PC, PCN (fF)
-     - 38.5, 20.1
-     - 37.5, 19.4
+     - 40.5, 20.7
+     - 39.6, 20.0
    * - capacitance of A, rise and fall (fF)
-     - 4.29, 3.01
+     - 4.28, 3.01
      - 4.17, 3.02
    * - leakage with PC at 0 V and at VDD (pW)
-     - 0.014, 2.2
-     - 138, 207
+     - 0.014, 2.3
+     - 138, 218
    * - ngspice runs
      - 222
      - 222
 
 The fall is slower than the rise because in the early runs the next item of the other value
 stands at the input through the whole fall. The figures are those of ``make characterise`` on
-commit 74c55d6, and ``tests/test_docs.py`` holds this table to the Liberty files. At tt, 60 ns
+the cell of commit 8a7c049, committed in c8a9ee2, and ``tests/test_docs.py`` holds this table to
+the Liberty files. The clears made the stage faster: on the cell without them, at commit
+74c55d6, the rise and fall of X at tt were 0.909 and 2.288 ns. At tt, 60 ns
 and 1 fF the early run loses the flip of its fifth item, so the
 table there holds the pipeline's arrival alone. The latch lets an item arrive at any time while
 PCN is low, so this point is a known miss of ``tests/test_clocked_crosscheck.py``.
@@ -738,10 +794,14 @@ where the characteriser's takes the other value, and its ramps are sinusoids.
 Sign-off
 ^^^^^^^^
 
-In ``signoff run`` on commit 74c55d6 the liberty, lef and rebuilt checks pass for ierl_hv_buf.
+In ``signoff run`` on commit c8a9ee2 the liberty, lef and rebuilt checks pass for ierl_hv_buf.
 Its arcs check re-simulated 74 items of the cell at both corners: 20 transitions, 20 delays,
-8 capacitances, 8 setups, 8 holds, 6 leakage states and 4 energies. All pass but two fall delays
-of X at ss and 4 ns, which remain open. ``signoff`` holds PC at VDD for its whole step before the
+8 capacitances, 8 setups, 8 holds, 6 leakage states and 4 energies. All pass but one fall delay
+of X at ss and 4 ns (1577 ps in the table, 1464 ps in ``signoff``), which remains open, as did
+two such delays on the cell without clears at commit 74c55d6. The holds pass because they are
+found at 1 fF. With the clears, holds found at 20 fF left the cell failing inside the tables at
+tt and 4 ns in ``signoff``, which loads the outputs with 1 fF (design review, row Z).
+``signoff`` holds PC at VDD for its whole step before the
 fall, and after so long a top the fall is faster than after the one-ramp top of the characteriser,
 which stands in for a sinusoid. Runs of the arc bench at ss, 4 ns and 5 fF with early items gave
 falls of 1.62, 1.59, 1.55 and 1.52 ns after tops of 1, 2, 4 and 8 ramps, against 1.51 ns in
@@ -749,24 +809,118 @@ falls of 1.62, 1.59, 1.55 and 1.52 ns after tops of 1, 2, 4 and 8 ramps, against
 committed code no longer takes, so only the first figure can be rerun from it. The characteriser
 keeps the slower figure.
 
-The logic check cannot judge the cell. It moves PC and PCN by linear edges of a 120th of its
-step and holds each vector for the rest of the step. The stage flips only on ramps slower than
-1 ns and without a long dwell at either rail, so at each step tried it loses the flip of step 4,
-the first 1 after 0s. ``signoff run --only logic`` with ``step_ns`` of 60, 500, 1200, 3000 and 7200
-on a copy of the configuration, with a first draft of the Liberty made before the
-characteriser, failed at that step each time. The ``signoff run`` of commit 74c55d6, whose step
-comes from its Liberty, fails at the same step. ``tests/test_clocked_crosscheck.py``
-shows the two limits on the extracted cell: ramps of 1 ns lose items, and so do ramps of 5 ns
-with 100 ns at each rail, while ramps of 5 ns with no dwell pass. The item stays open with a
-reason that starts with ``tool:``, and the pipeline bench stands in with its binding rows
-pipeline_match and pipeline_residual at tt and ss.
+The logic check cannot judge the cell at the step that it takes from the Liberty. It moves PC
+and PCN by linear edges of a 120th of its step and holds each vector for the rest of the step,
+and that step is 23.5 ns, so the edges take 0.2 ns. The stage then loses the flip of step 4,
+the first 1 after 0s, because PCN has fallen before the input can act. In ``signoff run`` on
+commit c8a9ee2 it fails at that step, as it did on commit 74c55d6 without the clears.
+
+The clears changed what the stage needs. Without them it lost items after a long dwell at
+either rail, and ``signoff run --only logic`` with ``step_ns`` of 60 to 7200 on a copy of the
+configuration failed at every step. With them, ``tests/test_clocked_crosscheck.py`` shows the
+stage flipping on ramps of 5 ns after 100 ns at each rail, and losing items on the 0.2 ns
+edges and 23.3 ns dwells of ``signoff``. On a copy of the configuration with ``step_ns`` of 600,
+800 and 2400 for ierl_hv_buf, logic passes all 13 items. The same setting makes the arcs check
+hold PC at VDD for the whole step before each fall, and with 800 ns it found 14 fall delays and
+slews of the cell 6 to 21% faster than the tables, so the configuration keeps the step from the
+Liberty. The item stays open with a reason that starts with ``tool:``, and the pipeline bench
+stands in with its binding rows pipeline_match and pipeline_residual at tt and ss.
 
 Corners beyond sign-off
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``tests/test_corners.py`` runs the pipeline bench on the extracted cell at the fast corner of
-the architecture (mos_ff, 3.6 V, -40 C) and at the kit's skewed corners mos_sf and mos_fs at
-3.3 V and 25 C. ierl_hv_buf gives wrong outputs at ff and sf at every T and at fs at 5 ns; it
-works at fs at 20 and 50 ns. A node A or B left near 1.2 V after a recovery turns MN6 or MN8
-on again in the next evaluation. These seven cases are listed in ``tests/known_misses`` and in
-row F of the design review.
+``make sweep`` runs the pipeline bench on the extracted cell at the fast corner of the
+architecture (mos_ff, 3.6 V, -40 C) and at the kit's skewed corners mos_sf and mos_fs at 3.3 V
+and 25 C, for T = 5 to 50 ns in 5 ns steps. It makes 30 ngspice runs and writes
+``doc/sweeps/ierl_hv_buf.txt`` with the wrong outputs, the worst residual and the lowest high
+output of each point, and names the commit and the sha256 of the netlist. The table below
+gives the worst point of each corner, from the committed run on the cell of commit 8a7c049.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst T (ns)
+     - wrong outputs
+     - residual (% of VDD)
+     - lowest high output (% of VDD)
+   * - ff_3p60V_m40C
+     - 30
+     - 0
+     - 4.55
+     - 99.99
+   * - sf_3p30V_25C
+     - 5
+     - 0
+     - 0.15
+     - 99.80
+   * - fs_3p30V_25C
+     - 5
+     - 0
+     - 0.10
+     - 99.69
+
+The cell keeps 5.45 points of VDD under the 10% limit everywhere in the sweep. The
+architecture asks for a clear that is gated off while its own output recovers if that margin
+falls below 2 points, which it does not. ``tests/test_corners.py`` runs the bench at the three
+corners for T = 5, 20 and 50 ns and at the worst T of each corner, which it takes from the
+committed table, and requires every output right and every residual within 10% of VDD. The
+run at the worst T must repeat the table's residual within 0.05 points, the table must name the
+sha256 of the netlist of the build, so a changed cell fails until the sweep is run again, and
+the table's margin must be 2 points or more.
+
+Without MN13 and MN14 a node A or B left near 1.2 V after a recovery turns MN6 or MN8 on again
+in the next evaluation, and the cell gave wrong outputs at ff and sf at every T and at fs at
+5 ns (design review, row F). ``tests/test_clears.py`` removes both clears from a copy of the
+extracted netlist with the patch ``tests/faults/ierl_no_clears.patch``, and the pipeline at ff
+and T = 20 ns then gives wrong outputs.
+
+The clears must be weak. On a data flip the other output rises while the recovery still runs
+and turns the clear on early, which cuts MN6 off before X has returned, and a larger clear also
+loads the outputs. The other sizes below were each swept with ``python3 -m andorcheck.sweep
+ierl_hv_buf --out`` on the drawn cell with only the CDL of the clears changed, and their tables
+are in ``doc/sweeps/`` beside that of the drawn cell. Each table names its commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - MN13, MN14 W/L (um)
+     - worst at ff
+     - worst at sf and fs
+     - margin (points of VDD)
+   * - 0.3/0.45, drawn
+     - 4.55% at 30 ns
+     - 0.15% and 0.10% at 5 ns
+     - 5.45
+   * - 0.2/0.45
+     - 0.70% at 35 ns
+     - 0.15% and 0.10% at 5 ns
+     - 9.30
+   * - 0.15/0.45
+     - 0.94% at 35 ns
+     - 0.15% and 0.10% at 5 ns
+     - 9.06
+   * - 0.3/0.6
+     - 3 wrong outputs at 5 ns
+     - 0.15% and 0.10% at 5 ns
+     - none
+   * - 0.3/0.75
+     - 4 wrong outputs at 5 ns
+     - 0.15% and 0.10% at 5 ns
+     - none
+
+0.3 by 0.45 um is the size of the architecture and the least width for which the kit fits its
+hv models (0.30 to 10 um, in the header of ``cornerMOShv.lib``). Narrower clears keep more
+margin, but the figures for them rest on the model where it was not fitted, so they are not
+used. Longer clears lose the evaluation at ff on fast ramps. The 5 ns steps of the sweep can miss
+the peak at ff, and a run in 1 ns steps from 26 to 34 ns on the same netlist put it at 4.93% at
+32 ns, still 5.07 points under the limit.
+
+A review probe ran the bench at points outside the five corners. At mos_ff, 3.3 V and 125 C the
+residual passes the limit for T = 47 to 50 ns, 11.0% at 49 ns with the drawn cell, because X_N
+rises while X still recovers after a flip and MN13 empties node A before MN6 has brought X
+down. Clears of 0.15 and 0.2 um fail there too. At 3.6 V, 125 C and 35.5 ns the drawn cell
+passes. ``tests/test_corners.py`` runs both points, and the first is a known miss (design
+review, row W). The gated clear of the architecture, which stays off while its own output
+recovers, is the remedy for that point and is not built, because the five corners keep more than
+2 points of margin without it.

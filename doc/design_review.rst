@@ -18,6 +18,8 @@ Rows H and I come from a probe of the first version of the power-clock separatio
 Its other findings were defects of the deck's code, and each is now a case of ``tests/test_power_clock.py``.
 Rows J to V come from a review of the models and the characterisation of ierl_hv_buf, given only the specification and a description of the change.
 It made 36 ngspice runs on the extracted cell, and OpenSTA and iverilog runs on the views.
+Rows W to Y come from a review of the clears MN13 and MN14 of ierl_hv_buf, given only the specification and a description of the change, which made 179 ngspice runs on the extracted cell at the five corners and at other supplies and temperatures.
+Row Z comes from the ``signoff run`` of the same change.
 The last column gives the check that covers a row today or, where nothing is built, the planned check with its key in the pending list.
 
 .. list-table::
@@ -264,11 +266,10 @@ The last column gives the check that covers a row today or, where nothing is bui
        A node A or B left near 1.2 V at the end of a recovery turns n6 or n8 on again in the next evaluation and drives the previous state's rail.
        With n5 and n7 at 0.3 µm, the pipeline gave 20 wrong outputs at ff (3.3 V, 25 °C, and 3.6 V, −40 °C) at every T, 18 at sf, and 11 at fs and T = 50 ns.
      - serious
-     - n5 and n7, which discharge the sampled node as PC rises, were widened to 0.6 µm, which lowers the residual at ss and widens the window at tt and ss.
-       The drawn cell still fails at ff and sf for every T and at fs for T = 5 ns, and n5 and n7 at 1.0 µm did not cure ff either.
-       Clearing the sampled nodes before each evaluation would change the circuit of the architecture, so the fix is left to a later issue.
-     - ``tests/test_corners.py`` runs the pipeline bench on the extracted cell at ff_3p60V_m40C, sf_3p30V_25C and fs_3p30V_25C for T = 5, 20 and 50 ns.
-       The seven cases that fail are listed in ``tests/known_misses``.
+     - n5 and n7, which discharge the sampled node as PC rises, were widened to 0.6 µm, which lowers the residual at ss and widens the window at tt and ss, but did not cure ff, nor did 1.0 µm.
+       The clears MN13 and MN14 (0.2 by 0.45 µm) now empty node A while X_N is high and node B while X is high, and the cell gives correct outputs at all five corners.
+     - ``tests/test_corners.py`` runs the pipeline bench on the extracted cell at ff_3p60V_m40C, sf_3p30V_25C and fs_3p30V_25C for T = 5, 20 and 50 ns and at the worst T of ``make sweep`` at each corner.
+       ``tests/test_clears.py`` removes the clears from a copy of the netlist and the pipeline at ff then fails.
    * - G
      - PC and PCN run across the whole cell on Metal3 tracks P and Q with abutting pins, so two ierl_hv_buf on opposite phases placed side by side join PC to PCN.
        The kit's DRC and the abutment check pass this, because neither sees nets.
@@ -363,3 +364,25 @@ The last column gives the check that covers a row today or, where nothing is bui
      - minor
      - Bisection now runs until the bracket is 0.1 ns wide.
      - ``tests/test_clocked.py``, and the constraint cases of ``tests/test_clocked_crosscheck.py``, which work at the figure and fail 0.2 ns shorter.
+   * - W
+     - At mos_ff and 125 C, outside the five corners of the architecture, the residual of the cell with clears passes 10% of VDD: 10.5 to 11.1% at 3.3 V for T = 47 to 50 ns with 0.2 µm clears, and 11.0% at 49 ns with the drawn 0.3 µm clears.
+       After a flip X_N rises while X still recovers and turns MN13 on, which empties node A before MN6 has brought X down.
+       Clears of 0.15, 0.2 and 0.3 µm all fail there, and without clears 20 outputs are wrong.
+     - serious
+     - None yet. The five corners hold with 5.4 points of margin, so the issue's rule does not call for the gated clear of the architecture, which is the remedy for this point.
+     - ``tests/test_corners.py``, the hot fast points; the one at 3.3 V, 125 C and 49 ns is a known miss, and 3.6 V, 125 C and 35.5 ns passes.
+   * - X
+     - MN13 and MN14 at 0.2 µm, first chosen for their 9.3 points of margin, lie below the 0.30 µm least width for which the kit fits its hv models (the header of ``cornerMOShv.lib``), and the kit's DRC does not check it.
+     - serious
+     - The clears are 0.3 by 0.45 µm, the size of the architecture, with 5.45 points of margin in the sweep.
+     - ``doc/sweeps/ierl_hv_buf.txt`` and ``tests/test_corners.py``, which holds the margin to 2 points.
+   * - Y
+     - The 5 ns steps of the sweep miss the peak of the residual at ff: 1.09% at 33 ns against 0.70% at 35 ns for 0.2 µm clears.
+     - minor
+     - The Cells manual quotes the run in 1 ns steps around the peak of the drawn cell as well.
+     - The run in 1 ns steps named in the Cells manual, Corners beyond sign-off.
+   * - Z
+     - With the clears, the hold of A grows as the load shrinks (with 0.2 µm clears at tt and 4 ns, -0.37 ns at 1 fF against -0.68 ns at 20 fF), and ``signoff`` arcs, which loads the outputs with 1 fF, found the cell failing inside the hold of the tables made at 20 fF.
+     - serious
+     - Hold is characterised at 1 fF, the least load of the index. Setup grows with the load and stays at 20 fF, the pipeline's load, because at ss and 4 ns the stage cannot bring 40 fF back under 10% of VDD.
+     - ``signoff`` arcs, and the hold case of ``tests/test_clocked_crosscheck.py``.

@@ -343,13 +343,15 @@ def dwell_works(folder, dwell, ramp=DWELL_RAMP_NS):
                for n, item in enumerate(DWELL_ITEMS) if n > 0)
 
 
-def test_stage_needs_no_dwell(tmp_path):
-    """The stage flips without a dwell and loses the flip after 100 ns at each rail, which the
-    logic check of signoff cannot avoid."""
+def test_stage_flips_after_a_dwell(tmp_path):
+    """The stage flips without a dwell and after 100 ns at each rail. Without MN13 and MN14 it
+    lost the flip after such a dwell."""
     assert dwell_works(tmp_path / "none", 0.0)
-    assert not dwell_works(tmp_path / "long", 100.0)
+    assert dwell_works(tmp_path / "long", 100.0)
 
 
 def test_stage_needs_slow_edges(tmp_path):
-    """Ramps of 1 ns are too fast for the inputs to act before PCN has fallen."""
-    assert not dwell_works(tmp_path / "fast", 0.0, ramp=1.0)
+    """Edges of 0.2 ns with 23.3 ns at each rail, as signoff's logic check drives the cell at
+    the step that it takes from the Liberty, are too fast for the inputs to act before PCN has
+    fallen."""
+    assert not dwell_works(tmp_path / "fast", 23.3, ramp=0.2)
