@@ -734,9 +734,9 @@ at least 4 ns. With ideal clocks a timer reads the tables at a transition of 0.
 
 The tables hold for these ramps, with a top of one ramp. The delays change with the length of
 the top, which no index carries. ``tests/test_clocked_chain.py`` runs four stages on the same
-ramps at every transition of the index, and the failing points are listed in
-``tests/known_misses`` and in row J of the design review, while the pipeline bench on
-sinusoids passes.
+ramps at every transition of the index at tt and ss, and every point passes. Without the clears
+the chain lost items at tt from 32 ns while the pipeline bench on sinusoids passed (design
+review, row J).
 
 .. list-table::
    :header-rows: 1
@@ -776,10 +776,10 @@ The fall is slower than the rise because in the early runs the next item of the 
 stands at the input through the whole fall. The figures are those of ``make characterise`` on
 the cell of commit 8a7c049, committed in c8a9ee2, and ``tests/test_docs.py`` holds this table to
 the Liberty files. The clears made the stage faster: on the cell without them, at commit
-74c55d6, the rise and fall of X at tt were 0.909 and 2.288 ns. At tt, 60 ns
-and 1 fF the early run loses the flip of its fifth item, so the
-table there holds the pipeline's arrival alone. The latch lets an item arrive at any time while
-PCN is low, so this point is a known miss of ``tests/test_clocked_crosscheck.py``.
+74c55d6, the rise and fall of X at tt were 0.909 and 2.288 ns. Every point of both corners now
+takes the early item as well, which the latch lets arrive at any time while PCN is low, and
+``tests/test_clocked_crosscheck.py`` requires it. Without the clears the early run at tt, 60 ns
+and 1 fF lost the flip of its fifth item.
 
 ``tests/test_clocked_crosscheck.py`` holds the figures to simulations of its own. A deck written
 there, measured by ngspice's own ``meas`` statements, agrees with the delays and internal

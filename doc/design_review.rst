@@ -294,9 +294,10 @@ The last column gives the check that covers a row today or, where nothing is bui
        The Liberty gives working arcs at those points.
        The pipeline bench on sinusoids passes at T = 78 ns and 146 ns, and so does the chain on ramps with no top.
      - serious
-     - None yet. The Models section states that the views are taken on these ramps, and the chain runs at every transition of the index at tt and ss.
-       Characterisation on the clock shape of the block is planned (plan:model/ierl_clock_shape).
-     - ``tests/test_clocked_chain.py``, whose failing points are listed in ``tests/known_misses``.
+     - The Models section states that the views are taken on these ramps, and the chain runs at every transition of the index at tt and ss.
+       With the clears MN13 and MN14 the chain passes at every point.
+       Characterisation on the clock shape of the block is still planned, because the delays depend on the length of the top (row S, plan:model/ierl_clock_shape).
+     - ``tests/test_clocked_chain.py``.
    * - K
      - PCN leading PC by 0.5 ns at 4 ns, or by 2 ns at 16 ns, loses a flip although the input arrives a whole ramp early.
        No limit on the skew between PC and PCN is stated.

@@ -16,6 +16,8 @@ MN9 C3 PCN PC VSS sg13_hv_nmos w=3.0u l=0.45u ng=3 m=1
 MN10 C4 PCN PC VSS sg13_hv_nmos w=3.0u l=0.45u ng=3 m=1
 MCA VSS NA VSS VSS sg13_hv_nmos w=1.01u l=0.7u ng=1 m=1
 MCB VSS NB VSS VSS sg13_hv_nmos w=1.0u l=0.7u ng=1 m=1
+MN13 NA X_N VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+MN14 NB X VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 .ENDS
 
 .SUBCKT ierl_narrow_chain A A_N X X_N PC PCN VDD VSS
@@ -34,6 +36,8 @@ MN9 C3 PCN PC VSS sg13_hv_nmos w=3.0u l=0.45u ng=3 m=1
 MN10 C4 PCN PC VSS sg13_hv_nmos w=2.7u l=0.45u ng=3 m=1
 MCA VSS NA VSS VSS sg13_hv_nmos w=1.0u l=0.7u ng=1 m=1
 MCB VSS NB VSS VSS sg13_hv_nmos w=1.0u l=0.7u ng=1 m=1
+MN13 NA X_N VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+MN14 NB X VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 .ENDS
 
 .SUBCKT ierl_narrow_latch A A_N X X_N PC PCN VDD VSS
@@ -52,4 +56,6 @@ MN9 C3 PCN PC VSS sg13_hv_nmos w=3.0u l=0.45u ng=3 m=1
 MN10 C4 PCN PC VSS sg13_hv_nmos w=3.0u l=0.45u ng=3 m=1
 MCA VSS NA VSS VSS sg13_hv_nmos w=1.0u l=0.7u ng=1 m=1
 MCB VSS NB VSS VSS sg13_hv_nmos w=1.0u l=0.7u ng=1 m=1
+MN13 NA X_N VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+MN14 NB X VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 .ENDS
