@@ -130,8 +130,8 @@ def _check_region(subckt, devices):
 
 
 def ierl_hv_buf(subckt, devices):
-    """The NMOS row holds, from the left, MCB, MN7, the chain MN8 MN10 MN4, the latch MN2 MN1
-    under MP2 MP1, the chain MN3 MN9 MN6, MN5 and MCA. Strips and gate pads rise on Metal2
+    """The NMOS row holds, from the left, MCB, MN7, the chain MN8 MN10 MN4, MN14, the latch
+    MN2 MN1 under MP2 MP1, MN13, the chain MN3 MN9 MN6, MN5 and MCA. Strips and gate pads rise on Metal2
     columns to Metal1 lines in the part of the row well that holds no PMOS: NA and NB on
     track 6, X and X_N on track 8, A and A_N on track 10."""
     _check_region(subckt, devices)

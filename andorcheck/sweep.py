@@ -4,6 +4,7 @@ table of residuals and wrong outputs from which the CI tests take the worst T of
 import argparse
 import datetime
 import hashlib
+import math
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -141,7 +142,7 @@ def parse_table(text, name):
             residual, lowest = float(words[3]), float(words[5])
         except ValueError:
             raise SweepError(f"{name}:{number}: unreadable number") from None
-        if not (ramp > 0 and wrong >= 0 and 0 <= lowest and residual == residual):
+        if not (ramp > 0 and wrong >= 0 and math.isfinite(residual) and math.isfinite(lowest)):
             raise SweepError(f"{name}:{number}: value out of range")
         if (corner, ramp) in seen:
             raise SweepError(f"{name}:{number}: {corner} at {ramp:g} ns a second time")
@@ -223,12 +224,12 @@ def main(argv=None):
         results = run(args.cell, netlist, corners, ramps,
                       args.folder or f"build/sweep/{args.cell}")
         text = table_text(args.cell, netlist, results)
+        out = Path(args.out or f"doc/sweeps/{args.cell}.txt")
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
     except (SweepError, OSError) as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1
-    out = Path(args.out or f"doc/sweeps/{args.cell}.txt")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
     print(text, end="")
     return 0
 

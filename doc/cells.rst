@@ -306,7 +306,7 @@ They lie above the NMOS row, in the part of the row well that holds no PMOS, so 
 rule for pins between the NMOS and PMOS strips (tracks 4 and 5 only) does not apply to them.
 The internal lines of nodes A and B run on track 6. In the ``signoff run`` on commit c8a9ee2,
 ``signoff`` passed ierl_hv_buf in drc, abutment (every pair and flip with hv_inv, hv_tap,
-hv_fill and itself), lvs, pex, lef and original. Its logic and two of its arcs stand in the
+hv_fill and itself), lvs, pex, lef and original. Its logic and one of its arcs stand in the
 pending list, as its section Models describes.
 
 Pipeline bench

@@ -44,6 +44,8 @@ def test_parse_table_reads_rows():
     (text(row(wrong="1.5")), "t:3: unreadable number"),
     (text(row(wrong=-1)), "t:3: value out of range"),
     (text(row(residual="nan")), "t:3: value out of range"),
+    (text(row(residual="inf")), "t:3: value out of range"),
+    (text(row(lowest="-inf")), "t:3: value out of range"),
     (text(row(ramp=0)), "t:3: value out of range"),
     (text(row(), row()), "t:4: ff_3p60V_m40C at 5 ns a second time"),
     ("# only a comment\n", "t: no header line"),
@@ -68,6 +70,11 @@ def test_read_table_needs_every_point(tmp_path):
 def test_read_table_missing(tmp_path):
     with pytest.raises(SweepError, match="no sweep table"):
         sweep.read_table(tmp_path / "none.txt")
+
+
+def test_parse_table_takes_a_slightly_negative_level():
+    rows = sweep.parse_table(text(row(residual=-0.01, lowest=-0.02)), "t")
+    assert (rows[0]["residual_pct"], rows[0]["lowest_high_pct"]) == (-0.01, -0.02)
 
 
 def test_worst_rows_takes_highest_residual_in_either_order():
