@@ -130,6 +130,43 @@ run stays at 32 minutes of the 60 allowed. The characterisation of each further 
 cell will cost about as much as this one, so the projection of the seven power-clocked cells in
 the table below, taken there as costly as hv_aoi21, is low by about 90 runs a cell and corner.
 
+Clears of ierl_hv_buf
+---------------------
+
+The clean-clone ``.ci/run`` of commit 957c052, the first with MN13 and MN14 and the corner
+tests at the worst T of the sweep, took 2198 s held to two cores by ``taskset -c 0,1`` with an
+empty HOME (2 s install, 2196 s ``make test``), and ended in SIGNOFF OPEN with routed, logic
+and arcs open on their pending rows. A pytest run and then a second ``.ci/run`` used cores 2 to
+7 of the machine at the same time, and no run was made to separate that load from the growth.
+The characterisation times are the spans of the run folders' decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part of ``make test``
+     - 2 cores
+     - tool runs
+   * - characterise, tt_3p30V_25C
+     - 320 s
+     - 251 ngspice runs, 222 of them for ierl_hv_buf
+   * - characterise, ss_3p00V_125C
+     - 297 s
+     - 251 ngspice runs
+   * - pytest (928 tests and 1 known miss)
+     - 920 s
+     - among them 12 pipeline runs of ``tests/test_corners.py`` (9 at 5, 20 and 50 ns, the
+       worst T of the sweep at ff, 30 ns, and the 2 hot fast points) and 1 of
+       ``tests/test_clears.py``
+   * - ``signoff run``, spec, arcs, abutment, logic and drc checks
+     - 507 s, 176 s, 76 s, 63 s and 57 s as printed
+     - inside ``signoff``, not counted
+
+The worst T of the sweep is 5 ns at sf and fs, which the nine fixed cases already run, so the
+corner tests add one run at ff and 30 ns. pytest grew from 578 s at commit 74c55d6 by about
+340 s. The sweep itself (30 runs, ``make sweep``) and the window (66 runs through ``signoff
+sim`` and 60 beyond sign-off, ``make window``) run outside CI. The run stays at 37 minutes of the
+60 allowed, under the 45 planned.
+
 Power-clock separation deck
 ---------------------------
 
