@@ -220,7 +220,9 @@ def main(argv=None):
         least, greatest = window(result)
         print(f"window: {least:+.2f} to {greatest:+.2f} fF around the drawn cell at "
               f"{', '.join(corners)}, middle {(least + greatest) / 2:+.3f} fF", flush=True)
-        if not args.signed_off_only:
+        if args.signed_off_only:
+            print("window: the edges were not run at ff, sf and fs (--signed-off-only)")
+        else:
             if not Path(args.netlist).is_file():
                 raise WindowError(f"no extracted netlist {args.netlist}")
             least, greatest = five_corner_window(

@@ -913,8 +913,9 @@ are in ``doc/sweeps/`` beside that of the drawn cell. Each table names its commi
 hv models (0.30 to 10 um, in the header of ``cornerMOShv.lib``). Narrower clears keep more
 margin, but the figures for them rest on the model where it was not fitted, so they are not
 used. Longer clears lose the evaluation at ff on fast ramps. The 5 ns steps of the sweep can miss
-the peak at ff, and a run in 1 ns steps from 26 to 34 ns on the same netlist put it at 4.93% at
-32 ns, still 5.07 points under the limit.
+the peak at ff, and ``python3 -m andorcheck.sweep ierl_hv_buf --corners ff_3p60V_m40C --ramps
+26,27,28,29,31,32,33,34`` on the same netlist put it at 4.93% at 32 ns, still 5.07 points under
+the limit.
 
 A review probe ran the bench at points outside the five corners. At mos_ff, 3.3 V and 125 C the
 residual passes the limit for T = 47 to 50 ns, 11.0% at 49 ns with the drawn cell, because X_N

@@ -303,6 +303,7 @@ The last column gives the check that covers a row today or, where nothing is bui
        No limit on the skew between PC and PCN is stated.
      - serious
      - None yet. The skew window is to be found by simulation and stated (plan:model/ierl_clock_skew).
+       The case was found on the cell without MN13 and MN14 and has not been run again with them.
      - Not covered yet.
    * - L
      - One delay table serves both the slowest and the fastest path.

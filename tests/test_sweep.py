@@ -77,27 +77,24 @@ def test_parse_table_takes_a_slightly_negative_level():
     assert (rows[0]["residual_pct"], rows[0]["lowest_high_pct"]) == (-0.01, -0.02)
 
 
+def worst_ramps(*rows):
+    """Worst T at ff of the rows given in this order and in the reverse order."""
+    return {sweep.worst_rows(sweep.parse_table(text(*order), "t"))["ff_3p60V_m40C"]["T_ns"]
+            for order in (rows, rows[::-1])}
+
+
 def test_worst_rows_takes_highest_residual_in_either_order():
-    low, high = row(ramp=5, residual=7.5), row(ramp=30, residual=7.6)
-    for body in (text(low, high), text(high, low)):
-        assert sweep.worst_rows(sweep.parse_table(body, "t"))["ff_3p60V_m40C"]["T_ns"] == 30
-    low, high = row(ramp=30, residual=7.5), row(ramp=5, residual=7.6)
-    for body in (text(low, high), text(high, low)):
-        assert sweep.worst_rows(sweep.parse_table(body, "t"))["ff_3p60V_m40C"]["T_ns"] == 5
+    assert worst_ramps(row(ramp=5, residual=7.5), row(ramp=30, residual=7.6)) == {30}
+    assert worst_ramps(row(ramp=30, residual=7.5), row(ramp=5, residual=7.6)) == {5}
 
 
 def test_worst_rows_wrong_outputs_come_first():
-    wrong, residual = row(ramp=5, wrong=1, residual=0.1), row(ramp=30, residual=9.9)
-    for body in (text(wrong, residual), text(residual, wrong)):
-        assert sweep.worst_rows(sweep.parse_table(body, "t"))["ff_3p60V_m40C"]["T_ns"] == 5
-    few, many = row(ramp=5, wrong=1), row(ramp=30, wrong=2)
-    for body in (text(few, many), text(many, few)):
-        assert sweep.worst_rows(sweep.parse_table(body, "t"))["ff_3p60V_m40C"]["T_ns"] == 30
+    assert worst_ramps(row(ramp=5, wrong=1, residual=0.1), row(ramp=30, residual=9.9)) == {5}
+    assert worst_ramps(row(ramp=5, wrong=1), row(ramp=30, wrong=2)) == {30}
 
 
 def test_worst_rows_equal_rows_give_the_shortest_ramp():
-    for body in (text(row(ramp=5), row(ramp=30)), text(row(ramp=30), row(ramp=5))):
-        assert sweep.worst_rows(sweep.parse_table(body, "t"))["ff_3p60V_m40C"]["T_ns"] == 5
+    assert worst_ramps(row(ramp=5), row(ramp=30)) == {5}
 
 
 def test_worst_rows_per_corner():
