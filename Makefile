@@ -3,6 +3,9 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
+# parallel ngspice and kit DRC runs of every tool below
+JOBS ?= $(shell nproc)
+
 STATIC_CELLS := hv_inv hv_tap hv_fill
 CELLS := $(STATIC_CELLS) ierl_hv_buf
 CONFIG := signoff/andorcheck.toml
@@ -28,7 +31,7 @@ extract: library
 	signoff extract $(CONFIG) $(CELLS)
 
 characterise: extract
-	$(PYTHON) -m andorcheck.characterise $(CELLS)
+	$(PYTHON) -m andorcheck.characterise $(CELLS) --jobs $(JOBS)
 
 # copy rebuilt abstracts, Liberty and Verilog over the committed ones after a change
 views: characterise
@@ -37,19 +40,19 @@ views: characterise
 	cp build/verilog/*.v cells/
 
 study:
-	$(PYTHON) -m andorcheck.study
+	$(PYTHON) -m andorcheck.study --jobs $(JOBS)
 
 # node capacitance window of ierl_hv_buf on the pipeline bench at both signed-off corners, with
 # its edges run at ff, sf and fs
 window: extract
-	$(PYTHON) -m andorcheck.window
+	$(PYTHON) -m andorcheck.window --jobs $(JOBS)
 
 # pipeline of each power-clocked cell at ff, sf and fs over T = 5 to 50 ns; writes the committed
 # table doc/sweeps/CELL.txt, from which the CI tests take the worst T of each corner
 CLOCKED_CELLS := ierl_hv_buf
 sweep: extract
 	@status=0; for cell in $(CLOCKED_CELLS); do \
-	  $(PYTHON) -m andorcheck.sweep $$cell || status=1; \
+	  $(PYTHON) -m andorcheck.sweep $$cell --jobs $(JOBS) || status=1; \
 	done; exit $$status
 
 signoff: characterise

@@ -97,9 +97,12 @@ Characterisation
 ``make characterise`` extracts the cells with ``signoff extract`` and runs
 ``python3 -m andorcheck.characterise``. Every ngspice run has its own folder under
 ``build/characterise/CORNER/CELL/`` with the kit's ``.spiceinit``, one thread, seed 1 and the
-kit's ``cornerMOShv`` section of the corner. The runs go in parallel over the cores. The
-results are written to ``lib/andorcheck_tt_3p30V_25C.lib``, ``lib/andorcheck_ss_3p00V_125C.lib``
-and the ``specify`` blocks of ``cells/*.v``.
+kit's ``cornerMOShv`` section of the corner. ``JOBS`` runs go in parallel, all the cores by
+default. The results are written to ``build/lib/andorcheck_tt_3p30V_25C.lib``,
+``build/lib/andorcheck_ss_3p00V_125C.lib`` and ``build/verilog/CELL.v`` only when every cell has
+been characterised at both corners, so a failed run leaves the last good results in place.
+``make views`` copies them over the committed ``lib/`` and ``cells/*.v``, and ``signoff``'s
+rebuilt check holds the committed Liberty to the rebuilt one.
 
 .. list-table::
    :header-rows: 1

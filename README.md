@@ -26,18 +26,40 @@ do.
 
 ## Commands
 
+`make` builds the library and runs the template check and the decks on it, and `make test` is
+what CI runs. Every target that runs ngspice or the kit's DRC in parallel takes `JOBS`, the
+number of runs at once, which is all the cores that the shell may use unless it is given
+(`make test JOBS=2`).
+
 | command | what it does |
 |---|---|
-| `make` | builds every cell of the library, runs the template check on it and characterises it (GDS, LEF, Liberty and Verilog under `build/`) |
+| `make` | builds every cell, runs the template check and the power-clock deck on it, extracts it with `signoff extract` and characterises it; the GDS, LEF, extracted netlists, Liberty and Verilog are written under `build/` |
+| `make library` | builds the GDS of every cell in `build/gds/` and its LEF abstract in `build/lef/` |
 | `make rowcheck` | holds every built cell to the row template: size, side overhang of NWell, pSD at the sides |
 | `make decks` | runs the power-clock separation deck on every built cell, with its clock pins taken from its CDL |
 | `make extract` | writes each cell's extracted netlist to `build/extracted/` with `signoff extract` |
-| `make characterise` | extracts the cells and characterises them, with the count of ngspice runs |
-| `make test` | builds, runs the template check and the decks, characterises, runs the tests, reruns the template study and runs `signoff run signoff/andorcheck.toml` |
+| `make characterise` | extracts the cells and characterises them at both signed-off corners into `build/lib/` and `build/verilog/`, with the count of ngspice runs |
+| `make views` | copies the rebuilt LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and `cells/` |
 | `make study` | places the device sets of the central cells in the template and runs the kit's DRC on them |
 | `make window` | sweeps the node capacitance of ierl_hv_buf on its pipeline bench at both signed-off corners, runs the edges of the window at ff, sf and fs, and prints the window in which it works |
 | `make sweep` | runs the pipeline of each power-clocked cell at ff, sf and fs for T = 5 to 50 ns and writes the table `doc/sweeps/CELL.txt`, from which the tests take the worst T of each corner |
-| `make views` | copies the rebuilt LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and `cells/` |
+| `make signoff` | characterises and then runs `signoff run signoff/andorcheck.toml` |
+| `make test` | builds, runs the template check and the decks, characterises, runs the tests, reruns the template study and runs `signoff run signoff/andorcheck.toml` |
+| `make clean` | removes `build/` |
+
+| variable | default | meaning |
+|---|---|---|
+| `JOBS` | the cores that the shell may use (`nproc`) | parallel ngspice and kit DRC runs of `characterise`, `study`, `window`, `sweep` and the tests |
+| `PYTHON` | `$PYTHON_EXE`, else `python3` | the Python that has the `klayout` module |
+| `PDK_ROOT` | `/opt/pdk` | the folder that holds `ihp-sg13g2` |
+
+The Makefile sets `PDK=ihp-sg13g2` for every tool it starts, whatever the shell holds, because
+ngspice reads the kit's `.spiceinit` by that name.
+
+Each command refuses a missing, empty or garbled input with one line that names the file and
+the line or key, and exits non-zero. A command that fails leaves the results of its last good
+run in place. Every step that runs ngspice or the kit's DRC for longer than a few seconds
+prints a line for each finished run, with the runs done and the total.
 
 CI runs `.ci/run`, which installs what it needs, calls `make test`, and prints `signoff/pending`
 and `tests/known_misses`.
