@@ -1,11 +1,8 @@
-"""Layouts of the row cells, drawn around Magic's devices."""
+"""row cells around Magic's devices"""
 
 from . import template
 from .draw import Canvas, LayoutError
 from .ierl import ierl_hv_buf
-
-M1_SPACE = template.M1_SPACE
-M1_WIDTH_MIN = 160
 
 INV_SITES = 3
 INV_GATE_TRACK = 4
@@ -22,11 +19,11 @@ def _pin_bar(canvas, name, x1, x2, track):
 
 
 def _reach():
-    return template.VIA1_SIZE // 2 + template.VIA1_M1_ENDCAP
+    return template.V1_A // 2 + template.V1_C1
 
 
 def _track_span(first, last):
-    """Metal1 extent that lands Via1 on vertical tracks first to last."""
+    """Metal1 that lands Via1 on vertical tracks first to last"""
     return template.track_x(first) - _reach(), template.track_x(last) + _reach()
 
 
@@ -49,12 +46,12 @@ def hv_inv(subckt, devices):
 
     # the NMOS sits as far left as the output bar allows, so that Y lands on tracks 1 and 2
     y_left, y_right = _track_span(1, 2)
-    nmos_x = y_left - M1_SPACE - nmos.strips[0].right
+    nmos_x = y_left - template.M1_B - nmos.strips[0].right
     if nmos_x < 0 or nmos_x % template.GRID:
         raise LayoutError(f"{subckt.name}: NMOS source strip leaves no room for the output bar")
     low = nmos.place(canvas, nmos_x, template.NMOS_BOTTOM)
     high = pmos.place(canvas, template.snap_up((width - pmos.width) // 2), template.PMOS_BOTTOM)
-    margin = template.NWELL_PACTIV_MARGIN - template.SIDE_OVERHANG
+    margin = template.NW_C1 - template.SIDE_OVERHANG
     if high.activ.left < margin or high.activ.right > width - margin:
         raise LayoutError(f"{subckt.name}: PMOS closer than {margin} nm to a side, "
                           f"its NWell would run past the template's overhang")
@@ -71,7 +68,7 @@ def hv_inv(subckt, devices):
     gate_low, gate_high = low.gate_metal[0], high.gate_metal[0]
     left = max(gate_low.left, gate_high.left)
     right = min(gate_low.right, gate_high.right)
-    if right - left < M1_WIDTH_MIN:
+    if right - left < template.M1_A:
         raise LayoutError(f"{subckt.name}: gate pads overlap by {right - left} nm only")
     canvas.box("Metal1", left, gate_low.bottom, right, gate_high.top)
     a_left, _ = _track_span(0, 0)
@@ -79,12 +76,12 @@ def hv_inv(subckt, devices):
 
     # output
     drain_low, drain_high = low.strips[1], high.strips[1]
-    out_left = max(gate_low.right, gate_high.right) + M1_SPACE
+    out_left = max(gate_low.right, gate_high.right) + template.M1_B
     out_right = max(drain_low.right, drain_high.right)
-    if out_right - out_left < M1_WIDTH_MIN or out_left >= min(drain_low.right, drain_high.right):
+    if out_right - out_left < template.M1_A or out_left >= min(drain_low.right, drain_high.right):
         raise LayoutError(f"{subckt.name}: output column misses the drains")
     y = template.track_y(INV_OUTPUT_TRACK) - template.PIN_HEIGHT // 2
-    canvas.box("Metal1", out_left, y, out_right, drain_high.bottom + M1_WIDTH_MIN)
+    canvas.box("Metal1", out_left, y, out_right, drain_high.bottom + template.M1_A)
     _pin_bar(canvas, "Y", y_left, y_right, INV_OUTPUT_TRACK)
     return canvas
 
@@ -99,7 +96,7 @@ def hv_tap(subckt, devices):
     canvas.box("NWell", -side, template.WELL_LINE, width + side, template.ROW_WELL_TOP)
 
     # well tie under VDD, held NW.e1 inside the overhanging well
-    margin = template.NWELL_TIE_MARGIN
+    margin = template.NW_E1
     x1, x2 = margin - side, width + side - margin
     top = template.HEIGHT - margin
     bottom = top - 1100
@@ -115,10 +112,10 @@ def hv_tap(subckt, devices):
     x1, x2 = template.TAP_PTIE_SIDE_MIN, width - template.TAP_PTIE_SIDE_MIN
     bottom = template.NMOS_BOTTOM
     top = bottom + 700
-    if top > template.WELL_LINE - template.NWELL_PTAP_SPACE:
+    if top > template.WELL_LINE - template.NW_F1:
         raise LayoutError(f"{subckt.name}: substrate tie too close to the well")
     canvas.box("Activ", x1, bottom, x2, top)
-    canvas.box("pSD", x1 - 30, bottom - 150, x2 + 30, top + 150)
+    canvas.box("pSD", x1 - template.PSD_C1, bottom - 150, x2 + template.PSD_C1, top + 150)
     canvas.contacts(x1, bottom, x2, top)
     canvas.box("Metal1", x1, 0, x2, top)
     return canvas

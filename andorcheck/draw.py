@@ -1,4 +1,4 @@
-"""Drawing on the kit's layers with klayout.db, in nm."""
+"""drawing on the kit's layers, in nm"""
 
 import klayout.db as db
 
@@ -66,8 +66,9 @@ class Canvas:
         return db.Region(self.cell.begin_shapes_rec(self.layer(name)))
 
     def frame(self, width, rows=1):
-        """Boundary, thick-oxide marker and rails common to every row cell. A double-height
-        cell is an R0 row under a flipped one, so VSS runs on both edges and VDD on the mid-line."""
+        """boundary, ThickGateOx and rails"""
+        # a double-height cell is an R0 row under a flipped one, so VSS runs on both
+        # edges and VDD on the mid-line
         if rows not in range(1, template.ROWS_MAX + 1):
             raise LayoutError(f"{self.name}: a cell spans 1 to {template.ROWS_MAX} rows, not {rows}")
         height = rows * template.HEIGHT
@@ -84,8 +85,9 @@ class Canvas:
         self.box("NWell", -side, template.WELL_LINE, width + side, template.ROW_WELL_TOP)
         self.box("pSD", 0, template.PSD_LINE, width, template.HEIGHT)
 
-    def contacts(self, x1, y1, x2, y2, size=160, space=180, margin=70):
-        """Fills a box with Cont, kept margin inside it, and centred."""
+    def contacts(self, x1, y1, x2, y2, size=template.CNT_A, space=template.CNT_B,
+                 margin=template.CNT_C):
+        """centred Cont array, margin inside the box"""
         count_x = (x2 - x1 - 2 * margin + space) // (size + space)
         count_y = (y2 - y1 - 2 * margin + space) // (size + space)
         if count_x < 1 or count_y < 1:
@@ -105,7 +107,7 @@ class Canvas:
 
 
 class Device:
-    """A generated device read back from Magic's GDS, with its own origin at Activ's lower left."""
+    """device read back from Magic's GDS, origin at the lower left of Activ"""
 
     def __init__(self, spec, path):
         self.spec = spec
@@ -163,9 +165,9 @@ class Device:
         return self.activ.height()
 
     def place(self, canvas, x, y, flip=False):
-        """Copies the device with Activ's lower left at (x, y) and returns its placed geometry.
-        A flipped device is mirrored about its horizontal axis, for the upper row of a
-        double-height cell."""
+        """copy with the lower left of Activ at (x, y)"""
+        # a flipped device, for the upper row of a double-height cell, is mirrored about
+        # its own horizontal axis
         if x % template.GRID or y % template.GRID:
             raise LayoutError(f"{canvas.name}: {self.spec.name} placed off grid at {x},{y}")
         move = db.Trans(db.Trans.M0, x, y + self.height) if flip else db.Trans(x, y)

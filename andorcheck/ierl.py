@@ -1,17 +1,15 @@
-"""Layout of ierl_hv_buf on the 12-track template."""
+"""ierl_hv_buf layout"""
 
 from . import template
 from .draw import Canvas, LayoutError
 
-DEVICE_GAP = 210
 EDGE_MARGIN = 115
-SHARE_PITCH = 830
 LINE_WIDTH = 240
 
-VIA = template.VIA1_SIZE // 2
-ENDCAP = VIA + template.VIA1_M1_ENDCAP
-SIDE = VIA + template.VIA1_M1_ENCLOSURE
-M2_HALF = 100
+VIA = template.V1_A // 2
+ENDCAP = VIA + template.V1_C1
+SIDE = VIA + template.V1_C
+M2_HALF = template.MN_A // 2
 
 NA_TRACK = 6
 X_TRACK = 8
@@ -26,7 +24,6 @@ PMOS_PAD_BOTTOM = 2240
 PMOS_PAD_VIA_Y = 2345
 CHANNEL_LINE = (1880, 2060)
 CROSS_Y = 1100
-M1_MIN = 160
 
 PC_STRIP_VIA_Y = 2805
 M2_AREA_BOTTOM = 1050
@@ -43,7 +40,7 @@ class Wiring:
         return self.canvas.box("Metal2", x1, y1, x2, y2)
 
     def via1(self, x, y, m1_along="y"):
-        """Via1 with its Metal1 endcaps along m1_along. Metal2 is drawn by the caller."""
+        """Via1 with Metal1 endcaps along m1_along, Metal2 left to the caller"""
         self.canvas.box("Via1", x - VIA, y - VIA, x + VIA, y + VIA)
         if m1_along == "y":
             self.m1(x - SIDE, y - ENDCAP, x + SIDE, y + ENDCAP)
@@ -66,7 +63,7 @@ def _centre(box):
 
 
 class Terminals:
-    """Net of every strip and pad, with the x where each one is reached."""
+    """net of every strip and gate pad"""
 
     def __init__(self):
         self.strips = []
@@ -97,8 +94,7 @@ class Terminals:
 
 
 def _chain(canvas, devices, x):
-    """Devices of equal width side by side, each sharing its first strip with the last of
-    the one before."""
+    """devices of equal width sharing diffusion"""
     placed = []
     for device in devices:
         item = device.place(canvas, x, template.NMOS_BOTTOM)
@@ -108,8 +104,9 @@ def _chain(canvas, devices, x):
 
 
 def _single(canvas, device, x):
-    """One NMOS, top-aligned in the NMOS region, its strips reaching down as far as a full
-    1.0 um device's so that each holds a Via1."""
+    """one NMOS at the top of the NMOS region"""
+    # the strips of a narrow device reach down as far as those of a full 1.0 um one,
+    # so that each holds a Via1
     y = template.NMOS_TOP - device.height
     item = device.place(canvas, x, y)
     floor = template.NMOS_BOTTOM + template.STRIP_INSET
@@ -130,10 +127,8 @@ def _check_region(subckt, devices):
 
 
 def ierl_hv_buf(subckt, devices):
-    """The NMOS row holds, from the left, MCB, MN7, the chain MN8 MN10 MN4, MN14, the latch
-    MN2 MN1 under MP2 MP1, MN13, the chain MN3 MN9 MN6, MN5 and MCA. Strips and gate pads rise on Metal2
-    columns to Metal1 lines in the part of the row well that holds no PMOS: NA and NB on
-    track 6, X and X_N on track 8, A and A_N on track 10."""
+    # Strips and gate pads rise on Metal2 columns to Metal1 lines that run through the
+    # part of the row well that holds no PMOS.
     _check_region(subckt, devices)
     dev = {name: devices[subckt.device(name).name] for name in (
         "MP1", "MP2", "MN1", "MN2", "MN3", "MN4", "MN5", "MN6", "MN7", "MN8", "MN9", "MN10",
@@ -151,10 +146,10 @@ def ierl_hv_buf(subckt, devices):
     cap_n, x = _single(canvas, dev["MCB"], x)
     terms.add_strips(cap_n, ["VSS", "VSS"])
     terms.add_pads(cap_n, ["NB"])
-    sample_n, x = _single(canvas, dev["MN7"], x + DEVICE_GAP)
+    sample_n, x = _single(canvas, dev["MN7"], x + template.ACT_B)
     terms.add_strips(sample_n, ["NB", "X_N"])
     terms.add_pads(sample_n, ["PC"])
-    chain_n, x = _chain(canvas, [dev["MN8"], dev["MN10"], dev["MN4"]], x + DEVICE_GAP)
+    chain_n, x = _chain(canvas, [dev["MN8"], dev["MN10"], dev["MN4"]], x + template.ACT_B)
     n8, n10, n4 = chain_n
     terms.add_strips(n8, ["PC", "X_N", "PC"])
     terms.add_strips(n10, ["PC", "C4", "PC", "C4"])
@@ -163,20 +158,20 @@ def ierl_hv_buf(subckt, devices):
     terms.add_pads(n10, ["PCN"] * 3)
     terms.add_pads(n4, ["A_N"])
 
-    clear_b, x = _single(canvas, dev["MN14"], x + DEVICE_GAP)
+    clear_b, x = _single(canvas, dev["MN14"], x + template.ACT_B)
     terms.add_strips(clear_b, ["NB", "VSS"])
 
     # latch
-    latch_x = x + DEVICE_GAP
+    latch_x = x + template.ACT_B
     (n2, n1), x = _chain(canvas, [dev["MN2"], dev["MN1"]], latch_x)
     p2 = dev["MP2"].place(canvas, latch_x, template.PMOS_BOTTOM)
     p1 = dev["MP1"].place(canvas, p2.strips[-1].left - dev["MP1"].strips[0].left,
                           template.PMOS_BOTTOM)
 
     # NMOS row, right half
-    clear_a, x = _single(canvas, dev["MN13"], x + DEVICE_GAP)
+    clear_a, x = _single(canvas, dev["MN13"], x + template.ACT_B)
     terms.add_strips(clear_a, ["VSS", "NA"])
-    chain_p, x = _chain(canvas, [dev["MN3"], dev["MN9"], dev["MN6"]], x + DEVICE_GAP)
+    chain_p, x = _chain(canvas, [dev["MN3"], dev["MN9"], dev["MN6"]], x + template.ACT_B)
     n3, n9, n6 = chain_p
     terms.add_strips(n3, ["X", "C3"])
     terms.add_strips(n9, ["C3", "PC", "C3", "PC"])
@@ -184,10 +179,10 @@ def ierl_hv_buf(subckt, devices):
     terms.add_pads(n3, ["A"])
     terms.add_pads(n9, ["PCN"] * 3)
     terms.add_pads(n6, ["NA", "NA"])
-    sample_p, x = _single(canvas, dev["MN5"], x + DEVICE_GAP)
+    sample_p, x = _single(canvas, dev["MN5"], x + template.ACT_B)
     terms.add_strips(sample_p, ["X", "NA"])
     terms.add_pads(sample_p, ["PC"])
-    cap_p, x = _single(canvas, dev["MCA"], x + DEVICE_GAP)
+    cap_p, x = _single(canvas, dev["MCA"], x + template.ACT_B)
     terms.add_strips(cap_p, ["VSS", "VSS"])
     terms.add_pads(cap_p, ["NA"])
 
@@ -196,7 +191,7 @@ def ierl_hv_buf(subckt, devices):
     canvas.frame(width)
     canvas.row_well(width)
     for placed in (p2, p1):
-        margin = template.NWELL_PACTIV_MARGIN - template.SIDE_OVERHANG
+        margin = template.NW_C1 - template.SIDE_OVERHANG
         if placed.activ.left < margin or placed.activ.right > width - margin:
             raise LayoutError(f"{subckt.name}: PMOS too close to a side")
 
@@ -234,7 +229,7 @@ def ierl_hv_buf(subckt, devices):
             raise LayoutError(f"{subckt.name}: {net} has {len(xs)} strips, expected 2")
         wire.m2(min(xs) - ENDCAP, LOW_VIA_Y - M2_HALF, max(xs) + ENDCAP, LOW_VIA_Y + M2_HALF)
 
-    # gate pads; the fingers of one device are joined by a bar with one landing
+    # gate pads, one landing per device
     groups = {}
     for pad, net, device in terms.pads:
         groups.setdefault((device, net), []).append(pad)
@@ -265,8 +260,8 @@ def ierl_hv_buf(subckt, devices):
         xs = terms.x_of(net)
         wire.line(xs[0] - ENDCAP, xs[-1] + ENDCAP, NA_TRACK)
     x_gate, xn_gate = _latch(wire, canvas, n2, n1, p2, p1, p_y)
-    # X on a bare Via1, X_N on the cross column, which the Metal2 may not pass by more
-    # than its own width, or it comes within M2.b of the PC column
+    # X lands on a bare Via1 and X_N on the cross column. The Metal2 may pass the cross
+    # column by no more than its own width, or it comes within M2.b of the PC column.
     _clear(wire, clear_b, x_gate, ENDCAP)
     _clear(wire, clear_a, xn_gate, M2_HALF)
     canvas.pin("Metal1", "X_N", left_end, x_y - LINE_WIDTH // 2, p2.strips[0].right,
@@ -281,7 +276,7 @@ def ierl_hv_buf(subckt, devices):
 
 
 def _pad_landing(wire, pad, cx):
-    """Metal1 above a gate pad, tall enough for Via1 and large enough for M1.d."""
+    """gate pad landing, tall enough for Via1 and large enough for M1.d"""
     half = PAD_WIDTH // 2
     left = min(pad.left, cx - half)
     right = max(pad.right, cx + half)
@@ -292,16 +287,15 @@ def _pad_landing(wire, pad, cx):
 
 
 def _clear(wire, placed, target_x, target_reach):
-    """Gate of a clear, MN14 left of the latch or MN13 right of it, joined on Metal2 at the
-    height of the gate vias to its landing in the latch, which the Metal2 passes by
-    target_reach. The via sits on the side of the pad that faces the latch, so that the
-    Metal2 keeps M2.b from the column of the drain."""
+    """gate of a clear to its landing in the latch"""
+    # the via sits on the side of the pad that faces the latch, so that the Metal2 keeps
+    # M2.b from the column of the drain
     pad = placed.gate_metal[0]
-    margin = VIA + template.VIA1_M1_ENCLOSURE
+    margin = VIA + template.V1_C
     via_x = pad.right - margin if target_x > pad.right else pad.left + margin
     via_x = via_x // template.GRID * template.GRID
-    # Metal1 no wider than the pad: a device narrower than 0.3 um has its pad lower, where a
-    # landing as wide as PAD_WIDTH would come within M1.b of the strips
+    # Metal1 no wider than the pad. A device narrower than 0.3 um has its pad lower, where
+    # a landing as wide as PAD_WIDTH would come within M1.b of the strips.
     wire.m1(pad.left, pad.bottom, pad.right, PAD_TOP)
     wire.via1(via_x, PAD_VIA_Y, m1_along="x")
     if target_x > via_x:
@@ -312,10 +306,10 @@ def _clear(wire, placed, target_x, target_reach):
 
 
 def _latch(wire, canvas, n2, n1, p2, p1, p_y):
-    """MN2 and MP2 drive X_N, MN1 and MP1 drive X. The gate of MN2 and MP2 is one Metal1
-    column joined to X by a line through the channel, under the split gates of MN1 and MP1,
-    which X_N reaches on Metal2 from below."""
-    space = template.M1_SPACE
+    """cross-coupled latch, MN2 and MP2 drive X_N, MN1 and MP1 drive X"""
+    # The gate of MN2 and MP2 is one Metal1 column joined to X by a line through the
+    # channel, under the split gates of MN1 and MP1, which X_N reaches on Metal2 from below.
+    space = template.M1_B
 
     # sources
     vss = n2.strips[1]
@@ -332,16 +326,16 @@ def _latch(wire, canvas, n2, n1, p2, p1, p_y):
     wire.m1(gate_left, gate_low.bottom, gate_right, gate_high.top)
     low, high = n2.strips[0], p2.strips[0]
     right = gate_left - space
-    if right - M1_MIN < max(low.left, high.left):
+    if right - template.M1_A < max(low.left, high.left):
         raise LayoutError(f"{canvas.name}: X_N column overlaps a drain strip by less than M1.a")
-    wire.m1(right - M1_MIN, low.top - 40, right, high.bottom + 40)
+    wire.m1(right - template.M1_A, low.top - 40, right, high.bottom + 40)
 
     # X output column, narrow beside MN1's gate landing and wider above it
     pad_low, pad_high = n1.gate_metal[0], p1.gate_metal[0]
     low, high = n1.strips[-1], p1.strips[-1]
     lower_left = pad_low.right + space
     upper_left = pad_high.right + space
-    if high.right - upper_left < M1_MIN or low.right - lower_left < M1_MIN:
+    if high.right - upper_left < template.M1_A or low.right - lower_left < template.M1_A:
         raise LayoutError(f"{canvas.name}: X column overlaps a drain strip by less than M1.a")
     wire.m1(lower_left, low.top - 40, low.right, PAD_TOP + space)
     wire.m1(upper_left, PAD_TOP + space, low.right, high.bottom + 40)
@@ -360,8 +354,8 @@ def _latch(wire, canvas, n2, n1, p2, p1, p_y):
     wire.m2(out_x - ENDCAP, CROSS_Y - M2_HALF, cross_x + M2_HALF, CROSS_Y + M2_HALF)
     wire.column(cross_x, CROSS_Y, PMOS_PAD_VIA_Y)
 
-    # landings for the gates of the clears: X on the left of its gate column, clear of the
-    # PC column, and X_N on the cross column, which already holds a Via1 at that height
+    # landings for the gates of the clears, X left of its gate column to clear the PC
+    # column, and X_N on the cross column, which already holds a Via1 at that height
     x_gate = gate_left + SIDE
     wire.via1(x_gate, PAD_VIA_Y, m1_along="y")
     return x_gate, cross_x

@@ -1,4 +1,4 @@
-"""LEF abstracts written from the drawn layout."""
+"""LEF abstracts of the drawn cells"""
 
 import klayout.db as db
 
@@ -30,7 +30,7 @@ def _rects(region):
 
 
 def abstract(canvas, directions):
-    """Pins as the whole metal of each labelled net on its layer, the rest as obstruction."""
+    """labelled metal as pins, the rest as obstruction"""
     boundary = canvas.region("prBoundary")
     if boundary.count() != 1:
         raise LefError(f"{canvas.name}: needs exactly one prBoundary box")

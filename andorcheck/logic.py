@@ -1,10 +1,10 @@
-"""Boolean functions of the static cells, and the timing arcs they imply."""
+"""cell functions and their timing arcs"""
 
 import itertools
 import re
 from dataclasses import dataclass
 
-# output functions in Liberty syntax; a cell with no entry has no logic
+# output functions in Liberty syntax, empty for a cell without logic
 FUNCTIONS = {
     "hv_inv": {"Y": "!A"},
     "hv_tap": {},
@@ -12,11 +12,11 @@ FUNCTIONS = {
 }
 
 
-
 @dataclass(frozen=True)
 class Stage:
-    """Pins of a power-clocked stage, modelled in Liberty as a latch enabled by gate with data
-    data[0], whose outputs are clock & IQ and clock & IQN."""
+    """pins of a power-clocked stage"""
+    # Liberty models the stage as a latch enabled by gate with data data[0], whose
+    # outputs are clock & IQ and clock & IQN
     clock: str          # powers the stage and loads its state as it rises
     gate: str           # the complement that gates the inputs
     data: tuple         # the complementary input pair, true first
@@ -50,7 +50,7 @@ def _tokens(text):
 
 
 class _Parser:
-    """Precedence, loosest first: | then ^ then & then !."""
+    """precedence, loosest first: | ^ & !"""
 
     def __init__(self, text):
         self.text = text
@@ -153,7 +153,7 @@ class Arc:
 
 
 def arcs(function, inputs):
-    """Combinational arcs of one output, with every side state that lets the pin through."""
+    """arcs of one output, with every side state that lets the pin through"""
     output, text = function
     tree = parse(text)
     unknown = pins(tree) - set(inputs)

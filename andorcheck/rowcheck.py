@@ -1,4 +1,4 @@
-"""Checks built cells against the row template: boundary, size, wells and pSD at the sides."""
+"""row template check"""
 
 import argparse
 import sys
@@ -53,7 +53,7 @@ def boundaries(cell):
 
 
 def size(cell):
-    """Rows and sites of a cell with one boundary box, or None for each when that is missing."""
+    """rows and sites, None without exactly one boundary"""
     shapes = boundaries(cell)
     if len(shapes) != 1:
         return None, None
@@ -160,7 +160,7 @@ def _island(box, rows, nwell, report):
 
 
 def check(cell, clock_well=False):
-    """Findings of one cell against the template; an empty list means the cell is clean."""
+    """findings of one cell, none when clean"""
     layout = cell.layout()
     if abs(layout.dbu - template.DBU_UM) > 1e-9:
         raise CheckError(f"{cell.name}: database unit {layout.dbu} um, the template is in "
@@ -187,7 +187,7 @@ def check(cell, clock_well=False):
 
 
 def read(path):
-    """The layout of one GDS and its only top cell."""
+    """layout and top cell of one GDS"""
     layout = db.Layout()
     try:
         layout.read(str(path))

@@ -59,8 +59,8 @@ def assert_exactly_spaced(inverters, name, first, second):
     canvas = cells.hv_inv(subckt, devices)
     _, pins, _ = lef.abstract(canvas, subckt.directions)
     one, other = pins[first][0][1], pins[second][0][1]
-    assert one.separation_check(other, cells.M1_SPACE).is_empty()
-    assert not one.separation_check(other, cells.M1_SPACE + 1).is_empty()
+    assert one.separation_check(other, template.M1_B).is_empty()
+    assert not one.separation_check(other, template.M1_B + 1).is_empty()
 
 
 def test_output_bar_clears_the_source_strip(inverters):
@@ -150,9 +150,9 @@ def test_tap_psd_band_clears_the_well_tie(tmp_path):
 
 def test_tap_substrate_tie_against_well(monkeypatch):
     subckt = cdl.read(ROOT / "cells" / "hv_tap.cdl", "hv_tap")
-    monkeypatch.setattr(template, "NWELL_PTAP_SPACE", template.WELL_LINE - 1050)
+    monkeypatch.setattr(template, "NW_F1", template.WELL_LINE - 1050)
     cells.hv_tap(subckt, {})
-    monkeypatch.setattr(template, "NWELL_PTAP_SPACE", template.WELL_LINE - 1045)
+    monkeypatch.setattr(template, "NW_F1", template.WELL_LINE - 1045)
     with pytest.raises(LayoutError):
         cells.hv_tap(subckt, {})
 

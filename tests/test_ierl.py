@@ -66,7 +66,7 @@ def test_signal_pins_apart(committed):
     _, canvas = committed
     found = pins(canvas, "Metal1")
     for left, right in (("A_N", "A"), ("X_N", "X")):
-        assert found[right].left - found[left].right >= template.M1_SPACE
+        assert found[right].left - found[left].right >= template.M1_B
 
 
 def test_clocks_are_power_in_lef(committed):

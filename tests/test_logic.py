@@ -1,3 +1,4 @@
+import dataclasses
 import itertools
 
 import pytest
@@ -148,3 +149,19 @@ def test_garbled_function_in_arcs():
 def test_no_value_for_pin():
     with pytest.raises(LogicError):
         logic.evaluate(logic.parse("A & B"), {"A": 1})
+
+
+# arcs and stages as fixed values
+
+def test_arcs_cannot_change():
+    found = logic.arcs(("Y", AOI), INPUTS)
+    assert len(set(found + found)) == 3
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        found[0].sense = "positive_unate"
+
+
+def test_stages_cannot_change():
+    stage = logic.CLOCKED["ierl_hv_buf"]
+    assert {stage: 1}[logic.Stage("PC", "PCN", ("A", "A_N"), ("X", "X_N"))] == 1
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        stage.clock = "PCN"

@@ -207,7 +207,22 @@ def test_no_boundary_fails():
 def test_boundary_off_origin_fails():
     canvas = Canvas("moved")
     canvas.box("prBoundary", template.SITE_WIDTH, 0, template.SITE_WIDTH + WIDTH, HEIGHT)
-    assert rules(rowcheck.check(canvas.cell)) == ["boundary", "nwell.row_well"]
+    findings = rowcheck.check(canvas.cell)
+    assert rules(findings) == ["boundary", "nwell.row_well"]
+    assert "moved: boundary at (0.480, 0.000) um: prBoundary does not start at the origin" in [
+        str(finding) for finding in findings]
+
+
+# place of a finding, a point or a box
+
+@pytest.mark.parametrize("box, place", [
+    (db.Box(480, 0, 480, 0), "(0.480, 0.000) um"),
+    (db.Box(480, 0, 480, 5), "(0.480, 0.000)-(0.480, 0.005) um"),
+    (db.Box(480, 0, 485, 0), "(0.480, 0.000)-(0.485, 0.000) um"),
+    (db.Box(480, 0, 485, 5), "(0.480, 0.000)-(0.485, 0.005) um"),
+])
+def test_finding_place(box, place):
+    assert rowcheck.Finding("boundary", "cell", box, "note").place() == place
 
 
 def test_boundary_in_child_cell_counts():

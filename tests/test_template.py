@@ -1,6 +1,16 @@
+import json
+import os
+import re
+from pathlib import Path
+
 import pytest
 
 from andorcheck import template
+
+RULES = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+         / "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
+LAYERS = {"ACT": "Act", "NW": "NW", "PSD": "pSD", "CNT": "Cnt", "M1": "M1", "V1": "V1", "MN": "Mn"}
+RULE_NAME = re.compile(rf"({'|'.join(LAYERS)})_[A-Z][0-9]?")
 
 
 def test_height_is_twelve_tracks():
@@ -37,7 +47,7 @@ def test_clock_well_edge_margin():
     # two islands stacked across a VSS edge keep NW.b1 between them
     assert 2 * template.CLOCK_WELL_EDGE_MARGIN == 1800
     # the rows beside a double-height cell put NMOS and p-ties 350 nm from the shared edge
-    assert template.CLOCK_WELL_EDGE_MARGIN + template.NMOS_BOTTOM >= template.NWELL_NACTIV_SPACE
+    assert template.CLOCK_WELL_EDGE_MARGIN + template.NMOS_BOTTOM >= template.NW_D1
 
 
 def test_tracks():
@@ -98,3 +108,15 @@ def test_bar_too_low():
 
 def test_bar_between_tracks():
     assert template.landings(300, 660, 0, 260) == []
+
+
+# kit rules
+
+def test_rules_match_the_kit():
+    kit = json.loads(RULES.read_text())["drc_rules"]
+    names = [name for name in vars(template) if RULE_NAME.fullmatch(name)]
+    assert len(names) == 17
+    for name in names:
+        layer, rule = name.split("_")
+        assert getattr(template, name) == round(kit[f"{LAYERS[layer]}_{rule.lower()}"] * 1000), name
+    assert template.GRID == round(kit["grid"] * 1000)
