@@ -1,4 +1,4 @@
-"""Reader for the hand-written CDL schematics in cells/."""
+"""cdl reader"""
 
 import re
 from dataclasses import dataclass, field
@@ -42,12 +42,15 @@ class Subckt:
     ports: list
     devices: list = field(default_factory=list)
     directions: dict = field(default_factory=dict)
+    path: str = ""
+    line: int = 0
 
     def device(self, name):
         for device in self.devices:
             if device.name == name:
                 return device
-        raise CdlError(f"{self.name} has no device {name}")
+        where = f"{self.path}:{self.line}: " if self.path else ""
+        raise CdlError(f"{where}{self.name} has no device {name}")
 
 
 def parse_value(text):
@@ -65,22 +68,30 @@ def to_nm(text):
     return nm
 
 
-def _lines(text):
+def _lines(text, where):
     joined = []
-    for raw in text.splitlines():
+    for number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
         if line.upper().startswith("*.PININFO"):
-            joined.append(line)
+            joined.append((number, line))
             continue
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
             if not joined:
-                raise CdlError("continuation line with nothing to continue")
-            joined[-1] += " " + line[1:].strip()
+                raise CdlError(f"{where}{number}: continuation line with nothing to continue")
+            first, previous = joined[-1]
+            joined[-1] = (first, previous + " " + line[1:].strip())
         else:
-            joined.append(line)
+            joined.append((number, line))
     return joined
+
+
+def _size(text, cell, name, key):
+    try:
+        return to_nm(text)
+    except CdlError as error:
+        raise CdlError(f"{cell}: device {name} {key}: {error}") from None
 
 
 def _device(words, cell):
@@ -108,56 +119,75 @@ def _device(words, cell):
     fingers, multiplier = int(counts["ng"]), int(counts["m"])
     if fingers < 1 or multiplier < 1:
         raise CdlError(f"{cell}: device {name} has ng or m below 1")
-    width = to_nm(params["w"])
+    width = _size(params["w"], cell, name, "w")
     if width % fingers:
         raise CdlError(f"{cell}: device {name} width does not divide into {fingers} fingers")
-    return Device(name, drain, gate, source, bulk, model, width, to_nm(params["l"]),
+    return Device(name, drain, gate, source, bulk, model, width, _size(params["l"], cell, name, "l"),
                   fingers, multiplier)
 
 
-def parse(text):
+def _statement(cells, current, words, path, number):
+    head = words[0].upper()
+    if head == ".SUBCKT":
+        if current is not None:
+            raise CdlError(f"{current.name} has no .ENDS")
+        if len(words) < 2:
+            raise CdlError(".SUBCKT without a name")
+        if words[1] in cells:
+            raise CdlError(f"subcircuit {words[1]} is defined twice")
+        return Subckt(words[1], words[2:], path=path or "", line=number)
+    if head == ".ENDS":
+        if current is None:
+            raise CdlError(".ENDS outside a subcircuit")
+        missing = [port for port in current.ports if port not in current.directions]
+        if missing:
+            raise CdlError(f"{current.name}: no PININFO direction for {missing}")
+        cells[current.name] = current
+        return None
+    if current is None:
+        raise CdlError(f"line outside a subcircuit: {' '.join(words)!r}")
+    if head == "*.PININFO":
+        for word in words[1:]:
+            port, _, direction = word.partition(":")
+            if port not in current.ports or direction not in DIRECTIONS:
+                raise CdlError(f"{current.name}: bad PININFO entry {word!r}")
+            current.directions[port] = DIRECTIONS[direction]
+    elif head.startswith("M"):
+        device = _device(words, current.name)
+        if any(other.name == device.name for other in current.devices):
+            raise CdlError(f"{current.name}: device {device.name} is named twice")
+        current.devices.append(device)
+    else:
+        raise CdlError(f"{current.name}: unsupported line {' '.join(words)!r}")
+    return current
+
+
+def parse(text, path=None):
+    where = f"{path}:" if path else "line "
     cells = {}
     current = None
-    for line in _lines(text):
-        words = line.split()
-        head = words[0].upper()
-        if head == ".SUBCKT":
-            if current is not None:
-                raise CdlError(f"{current.name} has no .ENDS")
-            if len(words) < 2:
-                raise CdlError(".SUBCKT without a name")
-            current = Subckt(words[1], words[2:])
-        elif head == ".ENDS":
-            if current is None:
-                raise CdlError(".ENDS outside a subcircuit")
-            missing = [port for port in current.ports if port not in current.directions]
-            if missing:
-                raise CdlError(f"{current.name}: no PININFO direction for {missing}")
-            cells[current.name] = current
-            current = None
-        elif current is None:
-            raise CdlError(f"line outside a subcircuit: {line!r}")
-        elif head == "*.PININFO":
-            for word in words[1:]:
-                port, _, direction = word.partition(":")
-                if port not in current.ports or direction not in DIRECTIONS:
-                    raise CdlError(f"{current.name}: bad PININFO entry {word!r}")
-                current.directions[port] = DIRECTIONS[direction]
-        elif head.startswith("M"):
-            device = _device(words, current.name)
-            if any(other.name == device.name for other in current.devices):
-                raise CdlError(f"{current.name}: device {device.name} is named twice")
-            current.devices.append(device)
-        else:
-            raise CdlError(f"{current.name}: unsupported line {line!r}")
+    for number, line in _lines(text, where):
+        try:
+            current = _statement(cells, current, line.split(), path, number)
+        except CdlError as error:
+            raise CdlError(f"{where}{number}: {error}") from None
     if current is not None:
-        raise CdlError(f"{current.name} has no .ENDS")
+        raise CdlError(f"{where}{len(text.splitlines())}: the file ends inside {current.name}, "
+                       "which has no .ENDS")
     return cells
 
 
 def read(path, cell):
-    with open(path) as handle:
-        cells = parse(handle.read())
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+    except UnicodeDecodeError:
+        raise CdlError(f"{path}: not a text file") from None
+    except OSError as error:
+        raise CdlError(f"{path}: cannot read, {(error.strerror or str(error)).lower()}") from None
+    if not text.strip():
+        raise CdlError(f"{path}: empty file")
+    cells = parse(text, str(path))
     if cell not in cells:
-        raise CdlError(f"{path} has no subcircuit {cell}")
+        raise CdlError(f"{path}: no subcircuit {cell}")
     return cells[cell]

@@ -1,4 +1,4 @@
-"""Thick-oxide devices from Magic's generators, run in batch."""
+"""thick-oxide devices from magic"""
 
 import os
 import shutil
@@ -21,8 +21,15 @@ def magicrc():
     return path
 
 
+def kit():
+    binary = shutil.which("magic")
+    if binary is None:
+        raise MagicError("magic is not on PATH")
+    return binary, magicrc()
+
+
 def device_script(devices):
-    """Tcl for one GDS per device. NMOS gates are contacted above the channel, PMOS below."""
+    # NMOS gates are contacted above the channel, PMOS below
     lines = ["random seed 1"]
     for device in devices:
         generator = GENERATORS.get(device.model)
@@ -40,27 +47,46 @@ def device_script(devices):
     return "\n".join(lines) + "\n"
 
 
+def partial(target):
+    return os.path.normpath(target) + ".partial"
+
+
+def replace_folder(work, target):
+    old = os.path.normpath(target) + ".old"
+    if os.path.isdir(old):
+        shutil.rmtree(old)
+    if os.path.isdir(target):
+        os.rename(target, old)
+    os.rename(work, target)
+    if os.path.isdir(old):
+        shutil.rmtree(old)
+
+
 def generate(devices, run_dir, timeout=120):
-    """Writes dev_NAME.gds for every device into run_dir and returns their paths."""
-    binary = shutil.which("magic")
-    if binary is None:
-        raise MagicError("magic is not on PATH")
-    if os.path.isdir(run_dir):
-        shutil.rmtree(run_dir)
-    os.makedirs(run_dir)
-    script = os.path.join(run_dir, "devices.tcl")
-    with open(script, "w") as handle:
-        handle.write(device_script(devices))
-    with open(os.path.join(run_dir, "magic.log"), "w") as log:
-        result = subprocess.run([binary, "-dnull", "-noconsole", "-rcfile", magicrc(), "devices.tcl"],
-                                cwd=run_dir, stdout=log, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL, timeout=timeout)
+    binary, rcfile = kit()
+    script = device_script(devices)
+
+    # run beside run_dir, so a failed run leaves the earlier devices in place
+    work = partial(run_dir)
+    if os.path.isdir(work):
+        shutil.rmtree(work)
+    os.makedirs(work)
+    with open(os.path.join(work, "devices.tcl"), "w") as handle:
+        handle.write(script)
+    log = os.path.join(work, "magic.log")
+    with open(log, "w") as handle:
+        try:
+            result = subprocess.run([binary, "-dnull", "-noconsole", "-rcfile", rcfile, "devices.tcl"],
+                                    cwd=work, stdout=handle, stderr=subprocess.STDOUT,
+                                    stdin=subprocess.DEVNULL, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise MagicError(f"magic ran over {timeout} s, see {log}") from None
     if result.returncode != 0:
-        raise MagicError(f"magic exited {result.returncode}, see {run_dir}/magic.log")
-    paths = {}
+        raise MagicError(f"magic exited {result.returncode}, see {log}")
     for device in devices:
-        path = os.path.join(run_dir, f"dev_{device.name}.gds")
+        path = os.path.join(work, f"dev_{device.name}.gds")
         if not os.path.isfile(path) or os.path.getsize(path) == 0:
-            raise MagicError(f"magic wrote no layout for {device.name}, see {run_dir}/magic.log")
-        paths[device.name] = path
-    return paths
+            raise MagicError(f"magic wrote no layout for {device.name}, see {log}")
+
+    replace_folder(work, run_dir)
+    return {device.name: os.path.join(run_dir, f"dev_{device.name}.gds") for device in devices}

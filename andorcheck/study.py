@@ -1,5 +1,4 @@
-"""Template study: the device sets of the central cells placed in the row template, without wiring,
-among row-well cells with rows below and above, and run through the kit's DRC."""
+"""template study"""
 
 import argparse
 import concurrent.futures
@@ -8,12 +7,13 @@ import os
 import shutil
 import subprocess
 import sys
+import time
 from dataclasses import dataclass
 
 import klayout.db as db
 
 from . import cdl, magic, rowcheck, template
-from .build import build_cell
+from .build import BuildError, build_cell, message, write_file
 from .draw import Canvas, Device, LayoutError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -25,10 +25,13 @@ SIDE_MARGIN = template.NWELL_PACTIV_MARGIN - template.SIDE_OVERHANG
 CLOSER = template.GRID
 
 
+class StudyError(RuntimeError):
+    pass
+
+
 def _row(canvas, devices, x, y_of, flip=False, strips_to=None):
-    """Devices side by side. Each gate pad gets a short stub away from its device, where its
-    wire would start, because a lone pad is under the Metal1 area rule. For the same reason the
-    source and drain strips of a narrow device run down to strips_to."""
+    # A lone gate pad is under the Metal1 area rule, so each gets a short stub where its wire
+    # would start. For the same reason the strips of a narrow device run down to strips_to.
     placed = []
     for device in devices:
         item = device.place(canvas, x, y_of(device), flip)
@@ -63,7 +66,6 @@ def _sites(needed):
 
 
 def row_well(subckt, devices):
-    """NMOS under the well line, PMOS along the bottom of the row well."""
     nmos, pmos = _split(subckt, devices)
     if any(d.height > template.NMOS_TOP - template.NMOS_BOTTOM for d in nmos):
         raise LayoutError(f"{subckt.name}: an NMOS is too wide for the row")
@@ -80,10 +82,7 @@ def row_well(subckt, devices):
 
 
 def clock_well(subckt, devices, inset=template.CLOCK_WELL_INSET, name=None):
-    """Double height. NMOS along the bottom and top edges, half in each row. PMOS in an NWell
-    island around the mid-line, the first in the lower row with the island's tie to PC beside it,
-    the rest flipped in the upper row. The island's left edge is pinned at inset from the left
-    side."""
+    # the island's left edge is pinned at exactly inset from the left side
     nmos, pmos = _split(subckt, devices)
     height = 2 * template.HEIGHT
     margin = template.NWELL_PACTIV_MARGIN
@@ -143,7 +142,6 @@ def _rows(cell):
 
 @dataclass(frozen=True)
 class Slot:
-    """One entry of a study row: a cell, a cell mirrored left to right, or empty sites."""
     cell: str = ""
     mirror: bool = False
     sites: int = 0
@@ -155,8 +153,7 @@ def _slot(entry):
 
 
 def assemble(layout, name, rows, flip_first=True):
-    """A top cell of rows from the bottom up. Rows alternate in orientation, sharing their rails.
-    A double-height cell must stand in an R0 row, and the row above marks its place covered."""
+    # a double-height cell stands in an R0 row, and the row above marks its place covered
     top = layout.create_cell(name)
     widths = set()
     for index, entries in enumerate(rows):
@@ -194,7 +191,6 @@ def _copy_into(canvas, layout):
 
 
 def _filled(layout, core, width):
-    """hv_tap at both ends, the core cells after the first tap, hv_fill up to width."""
     used = sum(_width(layout.cell(_slot(entry).cell)) for entry in core) + 2 * _width(layout.cell("hv_tap"))
     gap = width - used
     if gap < 0 or gap % template.SITE_WIDTH:
@@ -211,7 +207,6 @@ class Placement:
 
 
 def placements(layout):
-    """The study's placements. A placement with expected rules must show exactly those."""
     heerl, close = "heerl_hv_buf_study", "heerl_hv_buf_study_close"
 
     # the rows below and above hold as many hv_inv as fit, so that NMOS face the island
@@ -250,15 +245,13 @@ def placements(layout):
 
 
 def build(out):
-    """Writes the study GDS with one top cell per placement, and returns its path, the placements
-    and the study cells with the clock-well ones named."""
     layout = db.Layout()
     layout.dbu = template.DBU_UM
     for name in ("hv_tap", "hv_inv", "hv_fill"):
         canvas, _, _ = build_cell(name, root=ROOT, out=out)
         _copy_into(canvas, layout)
-    with open(CASES) as handle:
-        cases = cdl.parse(handle.read())
+    with open(CASES, encoding="utf-8") as handle:
+        cases = cdl.parse(handle.read(), CASES)
     built = {}
     for name in ("ierl_hv_buf_study", "heerl_hv_buf_study"):
         subckt = cases[name]
@@ -275,50 +268,67 @@ def build(out):
         assemble(layout, placement.name, placement.rows)
     os.makedirs(os.path.join(out, "study"), exist_ok=True)
     gds = os.path.join(out, "study", "template_study.gds")
-    layout.write(gds)
+    write_file(gds, layout.write)
     cells = {}
     for name in ("hv_tap", "hv_inv", "hv_fill", "ierl_hv_buf_study", "heerl_hv_buf_study",
                  "heerl_hv_buf_study_close"):
         cell_gds = os.path.join(out, "study", f"{name}.gds")
-        layout.cell(name).write(cell_gds)
+        write_file(cell_gds, layout.cell(name).write)
         cells[name] = cell_gds
     return gds, found, cells
 
 
-def run_drc(gds, topcell, run_dir, timeout=900):
-    """The kit's KLayout DRC without density rules; returns violation counts by rule."""
+def drc_runner():
     root = os.environ.get("PDK_ROOT")
-    script = os.path.join(root or "", "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
+    if not root:
+        raise StudyError("PDK_ROOT is not set")
+    script = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
     if not os.path.isfile(script):
-        raise FileNotFoundError(f"no kit DRC runner at {script}")
-    if os.path.isdir(run_dir):
-        shutil.rmtree(run_dir)
-    os.makedirs(run_dir)
+        raise StudyError(f"no kit DRC runner at {script}")
+    return script
+
+
+def run_drc(gds, topcell, run_dir, timeout=900):
+    # kit drc without density rules, counts by rule
+    script = drc_runner()
+    work = magic.partial(run_dir)
+    if os.path.isdir(work):
+        shutil.rmtree(work)
+    os.makedirs(work)
     python = os.environ.get("PYTHON_EXE", sys.executable)
-    with open(os.path.join(run_dir, "drc.log"), "w") as log:
-        result = subprocess.run([python, script, f"--path={os.path.abspath(gds)}", f"--topcell={topcell}",
-                                 f"--run_dir={os.path.abspath(run_dir)}", "--no_density", "--mp=1"],
-                                stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                timeout=timeout)
+    log_path = os.path.join(work, "drc.log")
+    with open(log_path, "w") as log:
+        try:
+            result = subprocess.run([python, script, f"--path={os.path.abspath(gds)}", f"--topcell={topcell}",
+                                     f"--run_dir={os.path.abspath(work)}", "--no_density", "--mp=1"],
+                                    stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                    timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise StudyError(f"kit DRC on {topcell} ran over {timeout} s, see {log_path}") from None
 
     # The runner exits 1 for violations as well as for a failed run, and its stated total
     # counts the maximal deck only. NW.b1 and NW.b come from the connectivity deck, so the
     # merged report decides and the total only bounds it from below.
-    reports = glob.glob(os.path.join(run_dir, "*_full.lyrdb"))
-    with open(os.path.join(run_dir, "drc.log")) as log:
+    reports = glob.glob(os.path.join(work, "*_full.lyrdb"))
+    with open(log_path, errors="replace") as log:
         lines = log.readlines()
     totals = [line for line in lines if "Number of DRC errors for maximum rule set" in line]
     if len(reports) != 1 or len(totals) != 1:
-        raise RuntimeError(f"kit DRC on {topcell} did not finish, see {run_dir}/drc.log")
+        raise StudyError(f"kit DRC on {topcell} did not finish, see {log_path}")
 
     # without the connectivity rules a clean report says nothing about the island inset
     if not any("Executing rule NW.b1" in line for line in lines):
-        raise RuntimeError(f"kit DRC on {topcell} ran without NW.b1, see {run_dir}/drc.log")
+        raise StudyError(f"kit DRC on {topcell} ran without NW.b1, see {log_path}")
     counts = count_violations(reports[0])
-    stated = int(totals[0].rsplit(":", 1)[1])
+    try:
+        stated = int(totals[0].rsplit(":", 1)[1])
+    except ValueError:
+        raise StudyError(f"{log_path}: unreadable total {totals[0].strip()!r}") from None
     found = sum(counts.values())
     if stated > found or (result.returncode == 0) != (found == 0):
-        raise RuntimeError(f"kit DRC on {topcell}: runner and report disagree, see {run_dir}/drc.log")
+        raise StudyError(f"kit DRC on {topcell}: runner and report disagree, see {log_path}")
+
+    magic.replace_folder(work, run_dir)
     return counts
 
 
@@ -331,12 +341,11 @@ def count_violations(path):
         if category.num_items():
             counts[category.name()] = category.num_items()
     if database.num_items() != sum(counts.values()):
-        raise RuntimeError(f"{path}: items outside the rule categories")
+        raise StudyError(f"{path}: items outside the rule categories")
     return counts
 
 
 def judge(expected, counts):
-    """A placement passes when the rules it violates are exactly the expected ones."""
     return set(counts) == set(expected)
 
 
@@ -344,11 +353,38 @@ def _jobs():
     return max(1, len(os.sched_getaffinity(0)))
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m andorcheck.study")
-    parser.add_argument("--out", default="build")
-    parser.add_argument("--jobs", type=int, default=_jobs())
-    args = parser.parse_args(argv)
+def _positive(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a whole number: {text!r}") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} is below 1")
+    return value
+
+
+def drc_all(gds, found, out, jobs):
+    counts = {}
+    start = time.monotonic()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = {pool.submit(run_drc, gds, placement.name, os.path.join(out, "study", placement.name)):
+                placement.name for placement in found}
+        try:
+            for done, future in enumerate(concurrent.futures.as_completed(runs), 1):
+                name = runs[future]
+                counts[name] = future.result()
+                print(f"kit DRC {done}/{len(runs)}: {name} after {time.monotonic() - start:.0f} s", flush=True)
+        except BaseException:
+            for future in runs:
+                future.cancel()
+            raise
+    return counts
+
+
+def run(args):
+    # kit first, before any earlier output is replaced
+    magic.kit()
+    drc_runner()
     gds, found, cells = build(args.out)
     failed = 0
 
@@ -365,23 +401,31 @@ def main(argv=None):
         wanted = {"island.inset"} if name.endswith("_close") else set()
         failed += rules != wanted
         shown = ", ".join(sorted(rules)) or "clean"
-        print(f"| {name} | {shown}{'' if rules == wanted else ' (unexpected)'} |")
+        print(f"| {name} | {shown}{'' if rules == wanted else ' (unexpected)'} |", flush=True)
 
+    counts = drc_all(gds, found, args.out, args.jobs)
     print("| placement | content | expected | kit DRC violations | result |")
     print("|---|---|---|---|---|")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        runs = {placement.name: pool.submit(run_drc, gds, placement.name,
-                                            os.path.join(args.out, "study", placement.name))
-                for placement in found}
-        for placement in found:
-            counts = runs[placement.name].result()
-            ok = judge(placement.expected, counts)
-            failed += not ok
-            detail = ", ".join(f"{rule} {count}" for rule, count in sorted(counts.items())) or "none"
-            expected = ", ".join(sorted(placement.expected)) or "none"
-            print(f"| {placement.name} | {placement.content} | {expected} | {detail} | "
-                  f"{'as expected' if ok else 'FAIL'} |")
+    for placement in found:
+        ok = judge(placement.expected, counts[placement.name])
+        failed += not ok
+        detail = ", ".join(f"{rule} {count}" for rule, count in sorted(counts[placement.name].items())) or "none"
+        expected = ", ".join(sorted(placement.expected)) or "none"
+        print(f"| {placement.name} | {placement.content} | {expected} | {detail} | "
+              f"{'as expected' if ok else 'FAIL'} |")
     return 1 if failed else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m andorcheck.study")
+    parser.add_argument("--out", default="build", help="build folder, the study goes to its study/")
+    parser.add_argument("--jobs", type=_positive, default=_jobs(), help="kit DRC runs at once")
+    args = parser.parse_args(argv)
+    try:
+        return run(args)
+    except (BuildError, cdl.CdlError, magic.MagicError, LayoutError, OSError, RuntimeError) as error:
+        print(f"study: {message(error)}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

@@ -15,6 +15,17 @@ def inverter():
     return cdl.read(ROOT / "cells" / "hv_inv.cdl", "hv_inv").devices
 
 
+def earlier_run(run):
+    run.mkdir(parents=True)
+    (run / "dev_MN0.gds").write_bytes(b"earlier")
+    (run / "magic.log").write_text("earlier\n")
+    return run
+
+
+def files(folder):
+    return {path.name: path.read_bytes() for path in folder.iterdir()}
+
+
 def fake_magic(folder, body):
     folder.mkdir()
     script = folder / "magic"
@@ -48,7 +59,9 @@ def test_generate(inverter, tmp_path):
     (run / "stale").write_text("")
     paths = magic.generate(inverter, str(run))
     assert sorted(paths) == ["MN0", "MP0"]
+    assert paths["MP0"] == str(run / "dev_MP0.gds")
     assert not (run / "stale").exists()
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["run"]
     layout = db.Layout()
     layout.read(paths["MP0"])
     assert [cell.name for cell in layout.top_cells()] == ["dev_MP0"]
@@ -76,21 +89,64 @@ def test_pdk_root_without_magic_setup(tmp_path, monkeypatch):
         magic.magicrc()
 
 
+def test_wrong_kit_keeps_earlier_run(inverter, tmp_path, monkeypatch):
+    run = earlier_run(tmp_path / "run")
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    with pytest.raises(MagicError, match="^no Magic start-up file at /nokit/ihp-sg13g2/"):
+        magic.generate(inverter, str(run))
+    assert files(run) == {"dev_MN0.gds": b"earlier", "magic.log": b"earlier\n"}
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["run"]
+
+
 def test_magic_fails(inverter, tmp_path, monkeypatch):
-    folder = fake_magic(tmp_path / "bin", "exit 3")
+    folder = fake_magic(tmp_path / "bin", "echo cannot load; exit 3")
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    with pytest.raises(MagicError):
-        magic.generate(inverter, str(tmp_path / "run"))
+    run = earlier_run(tmp_path / "run")
+    log = tmp_path / "run.partial" / "magic.log"
+    with pytest.raises(MagicError, match=f"^magic exited 3, see {log}$"):
+        magic.generate(inverter, str(run))
+    assert files(run) == {"dev_MN0.gds": b"earlier", "magic.log": b"earlier\n"}
+    assert log.read_text() == "cannot load\n"
+
+
+def test_magic_runs_over_time(inverter, tmp_path, monkeypatch):
+    folder = fake_magic(tmp_path / "bin", "exec sleep 10")
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    run = earlier_run(tmp_path / "run")
+    with pytest.raises(MagicError, match="^magic ran over 1 s, see "):
+        magic.generate(inverter, str(run), timeout=1)
+    assert files(run)["dev_MN0.gds"] == b"earlier"
+
+
+def test_earlier_partial_run_replaced(inverter, tmp_path):
+    run = tmp_path / "run"
+    (tmp_path / "run.partial").mkdir()
+    (tmp_path / "run.partial" / "stale").write_text("")
+    magic.generate(inverter, str(run))
+    assert sorted(files(run)) == ["dev_MN0.gds", "dev_MP0.gds", "devices.tcl", "magic.log"]
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["run"]
+
+
+def test_replace_folder(tmp_path):
+    work, target = tmp_path / "work", tmp_path / "target"
+    work.mkdir()
+    (work / "new").write_text("")
+    magic.replace_folder(str(work), str(target))
+    assert files(target) == {"new": b""}
+    work.mkdir()
+    (work / "newer").write_text("")
+    magic.replace_folder(str(work), str(target))
+    assert files(target) == {"newer": b""}
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["target"]
 
 
 def test_magic_writes_nothing(inverter, tmp_path, monkeypatch):
     folder = fake_magic(tmp_path / "bin", "exit 0")
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    run = tmp_path / "run"
-    run.mkdir()
-    (run / "dev_MN0.gds").write_bytes(b"left from an earlier run")
-    with pytest.raises(MagicError):
+    run = earlier_run(tmp_path / "run")
+    with pytest.raises(MagicError, match="^magic wrote no layout for MN0, see "):
         magic.generate(inverter, str(run))
+    assert files(run)["dev_MN0.gds"] == b"earlier"
 
 
 def test_magic_writes_empty_layout(inverter, tmp_path, monkeypatch):

@@ -1,4 +1,8 @@
 import os
+import re
+import sys
+import threading
+import time
 from pathlib import Path
 
 import klayout.db as db
@@ -414,16 +418,25 @@ def test_count_violations_missing(tmp_path):
         study.count_violations(str(tmp_path / "drc.lyrdb"))
 
 
+def earlier_run(run):
+    run.mkdir(parents=True)
+    report(run / "cell_cell_0_full.lyrdb", {"M1.b": 5})
+    (run / "drc.log").write_text("earlier\n")
+    return {path.name: path.read_bytes() for path in run.iterdir()}
+
+
 def test_drc_without_kit_runner(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(FileNotFoundError):
+    before = earlier_run(tmp_path / "run")
+    with pytest.raises(study.StudyError, match=f"^no kit DRC runner at {tmp_path}/ihp-sg13g2/"):
         study.run_drc(str(tmp_path / "cell.gds"), "cell", str(tmp_path / "run"))
+    assert {path.name: path.read_bytes() for path in (tmp_path / "run").iterdir()} == before
 
 
 def test_drc_with_pdk_root_unset(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     monkeypatch.chdir(tmp_path)
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(study.StudyError, match="^PDK_ROOT is not set$"):
         study.run_drc(str(tmp_path / "cell.gds"), "cell", str(tmp_path / "run"))
 
 
@@ -466,6 +479,34 @@ def test_drc_stale_run_removed(tmp_path, runner):
     stale.mkdir()
     report(stale / "cell_cell_old_full.lyrdb", {"M1.b": 5})
     assert runner([report(tmp_path / "clean.lyrdb", {"M1.a": 0})], 0, 0) == {}
+    assert sorted(path.name for path in stale.iterdir()) == ["cell_cell_0_full.lyrdb", "drc.log"]
+    assert not (tmp_path / "run.partial").exists()
+
+
+def test_drc_failed_run_keeps_earlier_run(tmp_path, runner):
+    before = earlier_run(tmp_path / "run")
+    log = tmp_path / "run.partial" / "drc.log"
+    with pytest.raises(study.StudyError, match=f"^kit DRC on cell did not finish, see {log}$"):
+        runner([], None, 1)
+    assert {path.name: path.read_bytes() for path in (tmp_path / "run").iterdir()} == before
+    assert log.read_text() == "Executing rule NW.b1\n"
+
+
+def test_drc_runs_over_time(tmp_path, runner, monkeypatch):
+    folder = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc"
+    (folder / "run_drc.py").write_text("import time\ntime.sleep(10)\n")
+    before = earlier_run(tmp_path / "run")
+    with pytest.raises(study.StudyError, match="^kit DRC on cell ran over 1 s, see "):
+        study.run_drc(str(tmp_path / "cell.gds"), "cell", str(tmp_path / "run"), timeout=1)
+    assert {path.name: path.read_bytes() for path in (tmp_path / "run").iterdir()} == before
+
+
+def test_drc_garbled_total(tmp_path, runner, monkeypatch):
+    monkeypatch.setenv("FAKE_STATED", "many")
+    monkeypatch.setenv("FAKE_REPORTS", report(tmp_path / "drc.lyrdb", {"M1.b": 2}))
+    monkeypatch.setenv("FAKE_EXIT", "1")
+    with pytest.raises(study.StudyError, match="drc.log: unreadable total 'Number of DRC errors"):
+        study.run_drc(str(tmp_path / "cell.gds"), "cell", str(tmp_path / "run"))
 
 
 @pytest.mark.parametrize("counts, stated, code", [
@@ -526,12 +567,12 @@ def stand_in_cells(folder, heerl=INSET, close=INSET - template.GRID):
 
 @pytest.fixture
 def fake_study(tmp_path, monkeypatch):
-    def run(counts, **insets):
+    def run(counts, jobs=2, run_drc=None, **insets):
         cells = stand_in_cells(tmp_path, **insets)
         gds = str(tmp_path / "template_study.gds")
         monkeypatch.setattr(study, "build", lambda out: (gds, STAND_INS, cells))
-        monkeypatch.setattr(study, "run_drc", lambda gds, top, run_dir: counts[top])
-        return study.main(["--out", str(tmp_path), "--jobs", "2"])
+        monkeypatch.setattr(study, "run_drc", run_drc or (lambda gds, top, run_dir: counts[top]))
+        return study.main(["--out", str(tmp_path), "--jobs", str(jobs)])
     return run
 
 
@@ -566,6 +607,118 @@ def test_main_fails_when_close_cell_at_inset(fake_study, capsys):
 def test_main_fails_when_clock_cell_too_close(fake_study, capsys):
     assert fake_study({"study_plain": {}, "study_closer": {"NW.b1": 1}}, heerl=INSET - template.GRID) == 1
     assert "| heerl_hv_buf_study | island.inset (unexpected) |" in capsys.readouterr().out.splitlines()
+
+
+def test_main_progress_as_runs_finish(fake_study, capsys):
+    counts = {"study_plain": {}, "study_closer": {"NW.b1": 2}}
+
+    def run_drc(gds, top, run_dir):
+        time.sleep(0.5 if top == "study_plain" else 0)
+        return counts[top]
+    assert fake_study(counts, run_drc=run_drc) == 0
+    lines = capsys.readouterr().out.splitlines()
+    progress = [line for line in lines if line.startswith("kit DRC ")]
+    assert len(progress) == 2
+    assert re.fullmatch(r"kit DRC 1/2: study_closer after \d+ s", progress[0])
+    assert re.fullmatch(r"kit DRC 2/2: study_plain after \d+ s", progress[1])
+    assert lines.index(progress[1]) < lines.index("| placement | content | expected | kit DRC violations | result |")
+
+
+class Recorder:
+    def __init__(self):
+        self.events = []
+
+    def write(self, text):
+        self.events.append(("write", text))
+
+    def flush(self):
+        self.events.append(("flush", ""))
+
+
+def test_main_progress_flushed(fake_study, monkeypatch):
+    recorder = Recorder()
+    monkeypatch.setattr(sys, "stdout", recorder)
+    assert fake_study({"study_plain": {}, "study_closer": {"NW.b1": 2}}) == 0
+    events = recorder.events
+    written = [index for index, (kind, text) in enumerate(events) if kind == "write" and text.startswith("kit DRC ")]
+    assert len(written) == 2
+    for index in written:
+        assert ("flush", "") in events[index:index + 3]
+
+
+@pytest.mark.parametrize("jobs", [1, 2])
+def test_main_runs_at_most_jobs(fake_study, jobs):
+    counts = {"study_plain": {}, "study_closer": {"NW.b1": 2}}
+    running, most, lock = [0], [0], threading.Lock()
+
+    def run_drc(gds, top, run_dir):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.3)
+        with lock:
+            running[0] -= 1
+        return counts[top]
+    assert fake_study(counts, jobs=jobs, run_drc=run_drc) == 0
+    assert most[0] == jobs
+
+
+def test_main_failed_run_one_line(fake_study, capsys):
+    def run_drc(gds, top, run_dir):
+        if top == "study_closer":
+            raise study.StudyError(f"kit DRC on {top} did not finish, see {run_dir}.partial/drc.log")
+        return {}
+    assert fake_study({}, run_drc=run_drc) == 1
+    captured = capsys.readouterr()
+    assert re.fullmatch(r"study: kit DRC on study_closer did not finish, see \S+/study/study_closer\.partial/drc\.log\n",
+                        captured.err)
+    assert "| placement |" not in captured.out
+
+
+@pytest.mark.parametrize("jobs", ["0", "-1", "two"])
+def test_main_refuses_jobs(jobs, capsys):
+    with pytest.raises(SystemExit) as exit:
+        study.main(["--jobs", jobs])
+    assert exit.value.code == 2
+    assert "argument --jobs: " in capsys.readouterr().err
+
+
+# refusals before anything is built
+
+def earlier_build(out):
+    for path in (out / "magic" / "hv_inv" / "dev_MN0.gds", out / "gds" / "hv_inv.gds",
+                 out / "study" / "study_gap2" / "drc.log"):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_bytes(b"earlier " + path.name.encode())
+    return tree(out)
+
+
+def tree(folder):
+    return {str(path.relative_to(folder)): path.read_bytes() for path in sorted(folder.rglob("*")) if path.is_file()}
+
+
+def test_main_wrong_kit_keeps_earlier_build(tmp_path, monkeypatch, capsys):
+    before = earlier_build(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    assert study.main(["--out", str(tmp_path), "--jobs", "1"]) == 1
+    captured = capsys.readouterr()
+    assert captured.err == "study: no Magic start-up file at /nokit/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc\n"
+    assert captured.out == ""
+    assert tree(tmp_path) == before
+
+
+def test_main_without_drc_runner_keeps_earlier_build(tmp_path, monkeypatch, capsys):
+    kit = tmp_path / "kit"
+    magicrc = kit / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    magicrc.parent.mkdir(parents=True)
+    magicrc.write_text("")
+    out = tmp_path / "out"
+    before = earlier_build(out)
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    assert study.main(["--out", str(out), "--jobs", "1"]) == 1
+    captured = capsys.readouterr()
+    assert captured.err == f"study: no kit DRC runner at {kit}/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py\n"
+    assert tree(out) == before
 
 
 # full build, without the kit DRC

@@ -1,0 +1,2 @@
+* hv_inv: static inverter on 3.3 V thick-oxide devices
+.SUBC

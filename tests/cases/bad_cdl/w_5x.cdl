@@ -1,0 +1,6 @@
+* hv_inv: static inverter on 3.3 V thick-oxide devices
+.SUBCKT hv_inv A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_hv_nmos w=5X l=0.45u ng=1 m=1
+MP0 Y A VDD VDD sg13_hv_pmos w=2.0u l=0.4u ng=1 m=1
+.ENDS
