@@ -21,7 +21,7 @@ CASES = os.path.join(ROOT, "tests", "cases", "template_study.cdl")
 DEVICE_GAP = 400
 ISLAND_TIE = 400
 GATE_STUB = 150
-SIDE_MARGIN = template.NWELL_PACTIV_MARGIN - template.SIDE_OVERHANG
+SIDE_MARGIN = template.NW_C1 - template.SIDE_OVERHANG
 CLOSER = template.GRID
 
 
@@ -85,7 +85,7 @@ def clock_well(subckt, devices, inset=template.CLOCK_WELL_INSET, name=None):
     # the island's left edge is pinned at exactly inset from the left side
     nmos, pmos = _split(subckt, devices)
     height = 2 * template.HEIGHT
-    margin = template.NWELL_PACTIV_MARGIN
+    margin = template.NW_C1
     if any(d.height > template.NMOS_TOP - template.NMOS_BOTTOM for d in nmos):
         raise LayoutError(f"{subckt.name}: an NMOS is too wide for the row")
     if any(d.height > template.PMOS_TOP - template.PMOS_BOTTOM for d in pmos):

@@ -127,9 +127,3 @@ def landings(x_low, x_high, y_low, y_high):
 SUPPLIES = ("VDD", "VSS")
 CLOCK_TRACKS = {"PC": "P", "PCN": "Q", "PCX": "Q"}
 
-# earlier names, still read by study.py, tests/test_study.py and tests/cases/power_clock_cases.py
-NWELL_PACTIV_MARGIN = NW_C1
-NWELL_NACTIV_SPACE = NW_D1
-M1_SPACE = M1_B
-VIA1_SIZE = V1_A
-VIA1_M1_ENDCAP = V1_C1

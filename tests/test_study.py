@@ -18,7 +18,7 @@ CASES = ROOT / "tests" / "cases"
 
 HEIGHT = template.HEIGHT
 INSET = template.CLOCK_WELL_INSET
-MARGIN = template.NWELL_PACTIV_MARGIN
+MARGIN = template.NW_C1
 SIDE = study.SIDE_MARGIN
 SITE = template.SITE_WIDTH
 
@@ -90,8 +90,8 @@ def test_clock_well_nmos_just_fits(placements):
 
     # both rows at the island's spacing limit
     well = island(canvas)
-    assert well.bottom - low.top == well.bottom - template.NMOS_TOP == template.NWELL_NACTIV_SPACE
-    assert high.bottom - well.top == template.NWELL_NACTIV_SPACE
+    assert well.bottom - low.top == well.bottom - template.NMOS_TOP == template.NW_D1
+    assert high.bottom - well.top == template.NW_D1
 
 
 @pytest.mark.parametrize("name", ["clock_nmos_over_first", "clock_nmos_over_last"])
@@ -110,7 +110,7 @@ def test_clock_well_island_clear_of_edges_and_nmos(placements, name):
     nmos = nmos_boxes(canvas)
     assert len(nmos) == 2
     for box in nmos:
-        assert clearance(well, box) >= template.NWELL_NACTIV_SPACE
+        assert clearance(well, box) >= template.NW_D1
 
 
 def test_clock_well_lone_pmos_sets_island_top(placements):
@@ -172,7 +172,7 @@ def test_clock_well_tallest_pmos_fits_in_either_row(placements, name):
     assert rail in pieces
     for piece in pieces:
         if piece != rail:
-            assert clearance(piece, rail) >= template.M1_SPACE, piece
+            assert clearance(piece, rail) >= template.M1_B, piece
 
 
 @pytest.mark.parametrize("name", ["clock_pmos_over_first", "clock_pmos_over_last"])

@@ -22,6 +22,8 @@ def _clocks_from(path, cells):
         raise nets.DeckError(f"{path}: --cdl takes one top cell, not {len(cells)}")
     try:
         subckt = cdl.read(path, cells[0])
+    except cdl.CdlError as error:
+        raise nets.DeckError(str(error)) from error
     except (OSError, ValueError) as error:
         raise nets.DeckError(f"{path}: {error}") from error
     return [port.upper() for port in subckt.ports if port.upper() in template.CLOCK_TRACKS]

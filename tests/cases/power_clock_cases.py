@@ -11,8 +11,8 @@ VDD_BOTTOM = template.HEIGHT - template.RAIL_WIDTH // 2
 P_Y = template.clock_track_y("P")
 Q_Y = template.clock_track_y("Q")
 
-VIA = template.VIA1_SIZE // 2
-ENDCAP = VIA + template.VIA1_M1_ENDCAP
+VIA = template.V1_A // 2
+ENDCAP = VIA + template.V1_C1
 COLUMN_HALF = 100
 CONT_HALF = 80
 
