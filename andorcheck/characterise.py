@@ -1,5 +1,3 @@
-"""Characterises the static cells on their extracted netlists with ngspice."""
-
 import argparse
 import itertools
 import json
@@ -8,25 +6,23 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
+import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import logic
+from . import cdl, figures, liberty, logic
+from .figures import (INPUT_THRESHOLD, OUTPUT_THRESHOLD, SLEW_LOWER, SLEW_UPPER, SUPPLIES,
+                      ramp_ns)
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "andorcheck.limits.toml"
 
 TRANSITIONS_NS = (0.1, 1.0, 5.0, 20.0, 60.0)
 LOADS_FF = (1.0, 5.0, 10.0, 20.0, 40.0)
-
-# thresholds in percent of the supply
-INPUT_THRESHOLD = 50
-OUTPUT_THRESHOLD = 50
-SLEW_LOWER = 20
-SLEW_UPPER = 80
 
 # input pin capacitance is taken at this point of the tables
 CAPACITANCE_POINT = (1.0, 5.0)
@@ -35,7 +31,9 @@ SETTLE_NS = 10.0
 FIRST_EDGE_NS = 2.0
 SETTLED_SHARE = 0.01
 SEED = 1
-SUPPLIES = ("VDD", "VSS")
+
+# results of one run are gathered here and moved into place once the whole run has succeeded
+PARTIAL = "characterise.partial"
 
 
 def cores():
@@ -54,50 +52,116 @@ class Corner:
     temp: float
 
 
-def corners(path=LIMITS):
-    """The signed-off corners, read from the locked limits file."""
+def _read(path):
     try:
-        table = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CharacteriseError(f"cannot read corners from {path}: {error}") from error
+        return Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        reason = error.strerror if isinstance(error, OSError) else "not text"
+        raise CharacteriseError(f"cannot read {path}: {reason}") from None
+
+
+# corners
+
+CORNER_KEYS = {"name": str, "process": str, "vdd": float, "temp": float}
+
+
+def _typed(value, kind):
+    if kind is float:
+        return isinstance(value, (int, float)) and not isinstance(value, bool)
+    return isinstance(value, kind) and value != ""
+
+
+def corners(path=LIMITS):
+    text = _read(path)
+    try:
+        table = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"{path}: {error}") from None
+    entries = table.get("corner", [])
+    if not isinstance(entries, list):
+        raise CharacteriseError(f"{path}: corner is not a list of [[corner]] tables")
     found = {}
-    for entry in table.get("corner", []):
-        try:
-            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]),
-                                          float(entry["temp"]))
-        except KeyError as error:
-            raise CharacteriseError(f"{path}: corner without {error}") from error
+    for number, entry in enumerate(entries, 1):
+        if not isinstance(entry, dict):
+            raise CharacteriseError(f"{path}: corner number {number} is not a table")
+        name = entry.get("name", f"number {number}")
+        for key, kind in CORNER_KEYS.items():
+            if key not in entry:
+                raise CharacteriseError(f"{path}: corner {name} has no {key}")
+            if not _typed(entry[key], kind):
+                what = "a number" if kind is float else "a name"
+                raise CharacteriseError(f"{path}: corner {name} key {key} = {entry[key]!r} "
+                                        f"is not {what}")
+        if entry["vdd"] <= 0:
+            raise CharacteriseError(f"{path}: corner {name} key vdd = {entry['vdd']!r} is not "
+                                    "above 0 V")
+        found[name] = Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]))
     if not found:
         raise CharacteriseError(f"{path} names no corner")
     return found
 
 
-def check_indices(transitions, loads):
-    for name, values in (("transition", transitions), ("load", loads)):
-        if len(values) < 2:
-            raise CharacteriseError(f"the {name} index needs at least two points")
-        if any(value <= 0 for value in values):
-            raise CharacteriseError(f"the {name} index must be positive: {list(values)}")
-        if any(b <= a for a, b in zip(values, values[1:])):
-            raise CharacteriseError(f"the {name} index must rise: {list(values)}")
-
-
 # netlist
 
-def _read(path):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise CharacteriseError(f"cannot read {path}: {error}") from error
+# a number and an optional scale, as Magic writes them. ngspice would read 5X as 5 and drop
+# the X
+SPICE_NUMBER = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?"
+                          r"(?:meg|mil|[tgkmunpfa])?", re.I)
+VALUE_ELEMENTS = "CRL"
+
+
+def _logical_lines(text):
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1][1] += " " + line[1:]
+        else:
+            lines.append([number, line])
+    return lines
+
+
+def _check_values(netlist, number, words):
+    element = words[0]
+    if element[0].upper() in VALUE_ELEMENTS:
+        if len(words) < 4:
+            raise CharacteriseError(f"{netlist}:{number}: {element} has no value")
+        values = [words[3]] + [word.split("=", 1)[1] for word in words[4:] if "=" in word]
+    else:
+        if len(words) < 3:
+            raise CharacteriseError(f"{netlist}:{number}: {element} is cut short")
+        values = [word.split("=", 1)[1] for word in words[1:] if "=" in word]
+    for value in values:
+        if not SPICE_NUMBER.fullmatch(value):
+            raise CharacteriseError(f"{netlist}:{number}: {element} has a garbled value "
+                                    f"{value!r}")
 
 
 def subckt_ports(netlist, cell):
-    joined = re.sub(r"\n\+", " ", _read(netlist))
-    for line in joined.splitlines():
+    """ports of the cell, after its subcircuit is checked through to its .ends"""
+    lines = _logical_lines(_read(netlist))
+    ports = None
+    for number, line in lines:
         words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise CharacteriseError(f"{netlist} holds no subcircuit {cell}")
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if ports is None:
+            if keyword == ".subckt" and len(words) >= 2 and words[1] == cell:
+                ports = words[2:]
+            continue
+        if keyword == ".ends":
+            if len(words) > 1 and words[1] != cell:
+                raise CharacteriseError(f"{netlist}:{number}: .ends {words[1]} closes {cell}")
+            return ports
+        if keyword.startswith("."):
+            raise CharacteriseError(f"{netlist}:{number}: {words[0]} inside {cell}")
+        _check_values(netlist, number, words)
+    if ports is None:
+        raise CharacteriseError(f"{netlist} holds no subcircuit {cell}")
+    last = lines[-1][0] if lines else 0
+    raise CharacteriseError(f"{netlist}:{last}: {cell} has no .ends, so the netlist is cut "
+                            "short")
 
 
 def lef_area(lef, cell):
@@ -110,10 +174,17 @@ def lef_area(lef, cell):
 
 # decks
 
+def kit():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+
+
+def models():
+    return kit() / "models" / "cornerMOShv.lib"
+
+
 def header(corner, netlist):
     return "\n".join([
-        f".lib {os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/ngspice/models/"
-        f"cornerMOShv.lib mos_{corner.process}",
+        f".lib {models()} mos_{corner.process}",
         f".temp {corner.temp:g}",
         f".option seed={SEED}",
         f".include {Path(netlist).resolve()}",
@@ -124,21 +195,16 @@ def instance(cell, ports):
     return f"xdut {' '.join(port.lower() for port in ports)} {cell}"
 
 
-def _ramp_ns(transition):
-    return transition / ((SLEW_UPPER - SLEW_LOWER) / 100)
-
-
 def edge_times(transition):
-    """Start of the input's first and second edge, and the end of the run, in ns."""
-    half = 2 * _ramp_ns(transition) + SETTLE_NS
+    """start of the first and second input edge, and the end of the run (ns)"""
+    half = 2 * ramp_ns(transition) + SETTLE_NS
     first = FIRST_EDGE_NS
     return first, first + half, first + 2 * half
 
 
 def arc_deck(cell, ports, corner, netlist, arc, side, transition, load):
-    """One input pulse, rising then falling, into a load; each half ends settled."""
     vdd = corner.vdd
-    ramp = _ramp_ns(transition)
+    ramp = ramp_ns(transition)
     first, second, end = edge_times(transition)
     pin, out = arc.pin.lower(), arc.output.lower()
     output_first = "rise" if arc.sense == "positive_unate" else "fall"
@@ -238,8 +304,7 @@ def parse_measures(text, names):
 
 
 def spiceinit():
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    return _read(kit) + "\nset num_threads=1\n"
+    return _read(kit() / ".spiceinit") + "\nset num_threads=1\n"
 
 
 def run(deck, folder, names, init):
@@ -255,7 +320,10 @@ def run(deck, folder, names, init):
         raise CharacteriseError(f"cannot start ngspice: {error}") from error
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise CharacteriseError(f"ngspice failed in {folder} (exit {result.returncode})")
+        cause = next((line.strip() for line in (result.stdout + result.stderr).splitlines()
+                      if re.match(r"^\s*error", line, re.I)), "see run.log")
+        raise CharacteriseError(f"ngspice failed in {folder} (exit {result.returncode}): "
+                                f"{cause}")
     try:
         return parse_measures(result.stdout, names)
     except CharacteriseError as error:
@@ -273,13 +341,11 @@ def _check_shapes(tables):
 
 
 def slowest(tables):
-    """Pointwise greatest of several equal-sized tables."""
     _check_shapes(tables)
     return [[max(values) for values in zip(*rows)] for rows in zip(*tables)]
 
 
 def greatest_capacitance(samples):
-    """Largest rise and fall capacitance over the side states, each on its own."""
     if not samples:
         raise CharacteriseError("no capacitance sample")
     if any(value <= 0 for sample in samples for value in sample):
@@ -289,7 +355,7 @@ def greatest_capacitance(samples):
 
 
 def internal_energy(charge, vdd, load_ff, charges_load, leakage_w, window_ns):
-    """Energy in fJ drawn from VDD over one edge, less leakage and the load's CV2."""
+    """fJ drawn from VDD over one edge, less leakage and the load's CV2"""
     energy = -charge * vdd * 1e15
     energy -= leakage_w * window_ns * 1e-9 * 1e15
     if charges_load:
@@ -308,25 +374,37 @@ def check_settled(values, vdd, first_high, where):
 class Characteriser:
 
     def __init__(self, out, jobs, transitions=TRANSITIONS_NS, loads=LOADS_FF):
-        check_indices(transitions, loads)
+        figures.check_indices(transitions, loads)
         self.out = Path(out)
         self.jobs = jobs
         self.transitions = tuple(transitions)
         self.loads = tuple(loads)
         self.init = spiceinit()
         self.runs = 0
+        self.lock = threading.Lock()
+        self.label, self.done, self.total = "", 0, 0
+
+    def start(self, label, total):
+        self.label, self.done, self.total = label, 0, total
+
+    def finished(self):
+        with self.lock:
+            self.runs += 1
+            self.done += 1
+            print(f"  {self.label}: {self.done}/{self.total} ngspice runs", flush=True)
+
+    def _run_one(self, deck, folder, names):
+        values = run(deck, folder, names, self.init)
+        self.finished()
+        return values
 
     def _run_all(self, tasks):
         with ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            results = list(pool.map(lambda task: run(*task, self.init), tasks))
-        self.runs += len(tasks)
-        return results
+            return list(pool.map(lambda task: self._run_one(*task), tasks))
 
     def cell(self, cell, corner, netlist, lef, inputs, functions):
         ports = subckt_ports(netlist, cell)
-        for name in SUPPLIES + tuple(inputs) + tuple(functions):
-            if name not in ports:
-                raise CharacteriseError(f"{netlist}: {cell} has no port {name}")
+        check_ports(netlist, cell, ports, SUPPLIES + tuple(inputs) + tuple(functions))
         folder = self.out / corner.name / cell
         shutil.rmtree(folder, ignore_errors=True)
         runs_before = self.runs
@@ -335,9 +413,17 @@ class Characteriser:
                   "functions": dict(functions), "transitions_ns": list(self.transitions),
                   "loads_ff": list(self.loads), "arcs": [], "leakage": [], "capacitance_ff": {}}
 
-        # leakage
         states = [tuple(zip(inputs, bits))
                   for bits in itertools.product((0, 1), repeat=len(inputs))]
+        arcs = [arc for output, text in functions.items()
+                for arc in logic.arcs((output, text), inputs)]
+        points = [(t, c) for t in self.transitions for c in self.loads]
+        if CAPACITANCE_POINT not in points:
+            raise CharacteriseError(f"the capacitance point {CAPACITANCE_POINT} is off the grid")
+        self.start(f"{corner.name} {cell}", len(states) + len(points) * sum(
+            len(arc.side_states) for arc in arcs))
+
+        # leakage
         tasks = [(leakage_deck(cell, ports, corner, netlist, state),
                   folder / ("leakage_" + ("_".join(f"{n}{v}" for n, v in state) or "none")),
                   ("leakage",)) for state in states]
@@ -350,11 +436,6 @@ class Characteriser:
                       for entry in result["leakage"]}
 
         # arcs
-        arcs = [arc for output, text in functions.items()
-                for arc in logic.arcs((output, text), inputs)]
-        points = [(t, c) for t in self.transitions for c in self.loads]
-        if CAPACITANCE_POINT not in points:
-            raise CharacteriseError(f"the capacitance point {CAPACITANCE_POINT} is off the grid")
         capacitance = {}
         tasks = []
         for arc in arcs:
@@ -428,61 +509,165 @@ def _mean_table(tables):
     return [[sum(values) / len(values) for values in zip(*rows)] for rows in zip(*tables)]
 
 
+# inputs and outputs
+
+def check_ports(netlist, cell, ports, names):
+    for name in names:
+        if name not in ports:
+            raise CharacteriseError(f"{netlist}: {cell} has no port {name}")
+
+
+def read_cdl(path, cell):
+    try:
+        return cdl.read(path, cell)
+    except OSError as error:
+        raise CharacteriseError(f"cannot read {path}: {error.strerror}") from None
+    except (cdl.CdlError, UnicodeDecodeError) as error:
+        message = str(error)
+        raise CharacteriseError(message if str(path) in message else f"{path}: {message}") \
+            from None
+
+
+def cell_inputs(subckt):
+    return [port for port in subckt.ports if subckt.directions.get(port) == "INPUT"]
+
+
+def check_inputs(root, out, cell):
+    if cell not in logic.FUNCTIONS and cell not in logic.CLOCKED:
+        raise CharacteriseError(f"no function is given for {cell}")
+    subckt = read_cdl(root / "cells" / f"{cell}.cdl", cell)
+    netlist = out / "extracted" / f"{cell}.spice"
+    lef = out / "lef" / f"{cell}.lef"
+    if cell in logic.CLOCKED:
+        stage = logic.CLOCKED[cell]
+        names = SUPPLIES + (stage.clock, stage.gate) + tuple(stage.data) + tuple(stage.outputs)
+    else:
+        names = SUPPLIES + tuple(cell_inputs(subckt)) + tuple(logic.FUNCTIONS[cell])
+    check_ports(netlist, cell, subckt_ports(netlist, cell), names)
+    lef_area(lef, cell)
+    return subckt, netlist, lef
+
+
+def check_kit():
+    if shutil.which("ngspice") is None:
+        raise CharacteriseError("ngspice is not on the PATH")
+    if not models().is_file():
+        raise CharacteriseError(f"cannot read {models()}: no such file")
+    spiceinit()
+
+
+def prepare(out, corner_names):
+    """a fresh partial folder, once every folder that results go to takes a file"""
+    for folder in [out] + [out / "characterise" / name for name in corner_names] + [
+            out / "lib", out / "verilog"]:
+        if folder.exists() and not folder.is_dir():
+            raise CharacteriseError(f"cannot write in {folder}: not a folder")
+        try:
+            folder.mkdir(parents=True, exist_ok=True)
+            with tempfile.TemporaryFile(dir=folder):
+                pass
+        except OSError as error:
+            raise CharacteriseError(f"cannot write in {folder}: {error.strerror}") from None
+    partial = out / PARTIAL
+    try:
+        if partial.is_dir() and not partial.is_symlink():
+            shutil.rmtree(partial)
+        elif partial.exists() or partial.is_symlink():
+            partial.unlink()
+        partial.mkdir()
+    except OSError as error:
+        raise CharacteriseError(f"cannot clear {partial}: {error.strerror}") from None
+    return partial
+
+
+def install(partial, out, names):
+    """moves each result into place, then drops what it replaced"""
+    replaced = partial / "replaced"
+    replaced.mkdir()
+    for number, name in enumerate(names):
+        target = out / name
+        try:
+            if target.exists() or target.is_symlink():
+                target.rename(replaced / str(number))
+            (partial / name).rename(target)
+        except OSError as error:
+            raise CharacteriseError(f"cannot move {partial / name} to {target}: "
+                                    f"{error.strerror}") from None
+    shutil.rmtree(partial, ignore_errors=True)
+
+
 def main(argv=None):
-    from . import cdl, liberty
+    from .clocked import ClockedCharacteriser
 
     parser = argparse.ArgumentParser(prog="python3 -m andorcheck.characterise")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--root", default=".", help="project folder holding cells/")
-    parser.add_argument("--out", default="build")
+    parser.add_argument("--out", default="build",
+                        help="build folder, from whose extracted/ and lef/ the netlists and "
+                        "abstracts are read, and to whose characterise/, lib/ and verilog/ "
+                        "the results go")
+    parser.add_argument("--limits", default=str(LIMITS), help="limits file naming the corners")
     parser.add_argument("--jobs", type=int, default=cores(),
                         help="parallel ngspice runs (default: the cores this process may use)")
     args = parser.parse_args(argv)
     root, out = Path(args.root), Path(args.out)
-    found = corners()
-    characteriser = Characteriser(out / "characterise", args.jobs)
-    from .clocked import ClockedCharacteriser
+    if args.jobs < 1:
+        raise CharacteriseError(f"--jobs {args.jobs} is below 1")
+
+    # corners, kit and inputs
+    found = corners(args.limits)
+    if liberty.SPECIFY_CORNER not in found:
+        raise CharacteriseError(f"{args.limits} has no corner {liberty.SPECIFY_CORNER}, at "
+                                "which the Verilog delays are taken")
+    check_kit()
+    cells = {cell: check_inputs(root, out, cell) for cell in args.cells}
+    partial = prepare(out, found)
+
+    # runs
+    characteriser = Characteriser(partial / "characterise", args.jobs)
     stages = ClockedCharacteriser(characteriser)
-    for cell in args.cells:
-        if cell not in logic.FUNCTIONS and cell not in logic.CLOCKED:
-            raise CharacteriseError(f"no function is given for {cell}")
     by_corner = {}
+    moves = []
     for corner in found.values():
         start, runs = time.monotonic(), characteriser.runs
         results = []
-        for cell in args.cells:
-            subckt = cdl.read(root / "cells" / f"{cell}.cdl", cell)
-            netlist = out / "extracted" / f"{cell}.spice"
-            lef = out / "lef" / f"{cell}.lef"
+        for cell, (subckt, netlist, lef) in cells.items():
             if cell in logic.CLOCKED:
                 result = stages.cell(cell, logic.CLOCKED[cell], corner, netlist, lef)
             else:
-                inputs = [port for port in subckt.ports
-                          if subckt.directions.get(port) == "INPUT"]
-                result = characteriser.cell(cell, corner, netlist, lef, inputs,
+                result = characteriser.cell(cell, corner, netlist, lef, cell_inputs(subckt),
                                             logic.FUNCTIONS[cell])
+            figures.check_figures(result)
             result["ports"] = subckt.ports
-            path = out / "characterise" / corner.name / f"{cell}.json"
-            path.write_text(json.dumps(result, indent=1) + "\n")
-            print(f"{corner.name}: {cell} characterised in {result['runs']} ngspice runs")
+            name = Path("characterise", corner.name, f"{cell}.json")
+            (partial / name).write_text(json.dumps(result, indent=1) + "\n")
+            moves += [Path("characterise", corner.name, cell), name]
+            print(f"{corner.name}: {cell} characterised in {result['runs']} ngspice runs",
+                  flush=True)
             results.append(result)
         by_corner[corner.name] = results
         print(f"{corner.name}: {characteriser.runs - runs} ngspice runs in "
-              f"{time.monotonic() - start:.1f} s on {args.jobs} jobs")
+              f"{time.monotonic() - start:.1f} s on {args.jobs} jobs", flush=True)
 
-    (out / "lib").mkdir(parents=True, exist_ok=True)
+    # liberty and verilog
+    (partial / "lib").mkdir()
     for corner in found.values():
-        path = out / "lib" / f"{liberty.library_name(corner.name)}.lib"
-        path.write_text(liberty.library_text(corner, by_corner[corner.name],
-                                             "build/extracted/*.spice"))
-        print(f"wrote {path}")
-    (out / "verilog").mkdir(parents=True, exist_ok=True)
+        name = Path("lib", f"{liberty.library_name(corner.name)}.lib")
+        (partial / name).write_text(liberty.library_text(corner, by_corner[corner.name],
+                                                         "build/extracted/*.spice"))
+        moves.append(name)
+    (partial / "verilog").mkdir()
     source = f"andorcheck/logic.py and lib/{liberty.library_name(liberty.SPECIFY_CORNER)}.lib"
     for result in by_corner[liberty.SPECIFY_CORNER]:
-        path = out / "verilog" / f"{result['cell']}.v"
-        path.write_text(liberty.verilog_text(result, result["ports"], source))
-        print(f"wrote {path}")
-    print(f"characterised {len(args.cells)} cells at {len(found)} corners: "
+        name = Path("verilog", f"{result['cell']}.v")
+        (partial / name).write_text(liberty.verilog_text(result, result["ports"], source))
+        moves.append(name)
+
+    install(partial, out, moves)
+    for name in moves:
+        if name.parts[0] != "characterise":
+            print(f"wrote {out / name}")
+    print(f"characterised {len(cells)} cells at {len(found)} corners: "
           f"{characteriser.runs} ngspice runs")
     return 0
 
@@ -492,5 +677,5 @@ if __name__ == "__main__":
     from andorcheck import characterise
     try:
         sys.exit(characterise.main())
-    except (characterise.CharacteriseError, ValueError) as error:
+    except (characterise.CharacteriseError, ValueError, OSError) as error:
         sys.exit(f"characterise: {error}")

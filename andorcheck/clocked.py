@@ -1,14 +1,11 @@
-"""Characterises power-clocked stages on their extracted netlists with ngspice, on straight
-ramps of their power clock PC with PCN as its complement."""
-
 import math
 import shutil
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 from . import characterise as char
-from . import pipeline
+from . import figures, pipeline
+from .figures import INPUT_THRESHOLD, OUTPUT_THRESHOLD, SLEW_LOWER, SLEW_UPPER, ramp_ns
 from .stagebench import bisect_shift as bisect
 
 # transition index of PC (ns). A sinusoidal ramp of length T has a 20% to 80% time of 0.41 T,
@@ -30,8 +27,8 @@ SEARCH_RESOLUTION_NS = 0.1
 # and 4 ns the stage leaves 40 fF above 10% of VDD at the trough
 CONSTRAINT_LOAD_FF = {"setup": 20.0, "hold": 1.0}
 
-# arc runs: item 0 starts from power-up and is not measured; each output then rises after a
-# flip and after a repeat
+# items of the arc runs. Item 0 starts from power-up and is not measured, and each output then
+# rises once after a flip and once after a repeat
 ARC_ITEMS = (0, 1, 1, 0, 0, 1, 0)
 
 # pin capacitances are taken from the arc run at this PC transition (ns) and load (fF)
@@ -53,14 +50,9 @@ class ClockedError(char.CharacteriseError):
     pass
 
 
-def ramp_ns(transition):
-    return transition / ((char.SLEW_UPPER - char.SLEW_LOWER) / 100)
-
-
 @dataclass(frozen=True)
 class Clocking:
-    """PC as straight ramps: cycle n rises from n*period, stays at VDD for one ramp and falls,
-    with no dwell at 0 V."""
+    """straight ramps of PC with no dwell at 0 V"""
     ramp: float        # ns
     cycles: int
 
@@ -85,7 +77,7 @@ class Clocking:
 
     @property
     def stop(self):
-        """End of the run: a tenth of a ramp past the last trough, with PC held at 0 V."""
+        """a tenth of a ramp past the last trough"""
         return self.trough(self.cycles - 1) + self.ramp / 10
 
     def points(self, vdd):
@@ -99,8 +91,7 @@ class Clocking:
 
 
 def data_points(items, changes, ramp, vdd):
-    """A pwl of the input A: items[0] from the start, then at each change (time in ns of the
-    50% crossing, new value) a straight ramp of the given length."""
+    """pwl of A from items[0] and changes of (50% time in ns, new value)"""
     points = [(0.0, vdd * items[0])]
     value = items[0]
     for time, new in sorted(changes):
@@ -136,7 +127,7 @@ def item_changes(items, clocking, arrival="pipeline"):
 
 def deck(cell, ports, stage, corner, netlist, clocking, items, changes, data_ramp, load,
          steps=400):
-    """One run of the stage; steps is the number of time steps in one ramp of PC."""
+    """one run of the stage, with steps time steps in each ramp of PC"""
     vdd = corner.vdd
     a, a_n = (name.lower() for name in stage.data)
     x, x_n = (name.lower() for name in stage.outputs)
@@ -184,8 +175,8 @@ def true_output(item):
 
 
 def cycle_faults(wave, clocking, items, vdd, residual=True):
-    """Cycles n >= 1 in which the stage did not give items[n] at the middle of the top, or,
-    with residual, left an output above RESIDUAL of VDD at the trough."""
+    """cycles from 1 on that miss their item at the top or, with residual, leave an output
+    above RESIDUAL at the trough"""
     faults = []
     for n in range(1, len(items)):
         true = true_output(items[n])
@@ -206,12 +197,11 @@ def _cross(wave, name, level, start, end, rising):
 
 
 def edge_figures(wave, clocking, n, output, vdd):
-    """Delay from PC at 50% to the output at 50% (ns) and the output's 20% to 80% time, for
-    the rise of cycle n and its fall."""
+    """delays and slews of cycle n in ns"""
     start, middle, end = clocking.rise_start(n), clocking.top_middle(n), clocking.trough(n)
-    half = vdd * char.OUTPUT_THRESHOLD / 100
-    low, high = vdd * char.SLEW_LOWER / 100, vdd * char.SLEW_UPPER / 100
-    clock_half = vdd * char.INPUT_THRESHOLD / 100
+    half = vdd * OUTPUT_THRESHOLD / 100
+    low, high = vdd * SLEW_LOWER / 100, vdd * SLEW_UPPER / 100
+    clock_half = vdd * INPUT_THRESHOLD / 100
     figures = {}
     for edge, (t0, t1) in (("rise", (start, middle)), ("fall", (middle, end))):
         rising = edge == "rise"
@@ -225,7 +215,7 @@ def edge_figures(wave, clocking, n, output, vdd):
 
 
 def vdd_energy(wave, t0, t1, vdd):
-    """Energy in fJ delivered by VDD over [t0, t1] ns."""
+    """fJ from VDD between t0 and t1 in ns"""
     current = wave["i_vdd"]
     try:
         return -vdd * wave.integral(lambda i: current[i], t0 * 1e-9, t1 * 1e-9) * 1e15
@@ -234,7 +224,7 @@ def vdd_energy(wave, t0, t1, vdd):
 
 
 def charge(wave, name, t0, t1):
-    """Charge in fC that flows out of the named source's positive node into the circuit."""
+    """fC out of the source's positive node into the circuit"""
     current = wave[name]
     try:
         return -wave.integral(lambda i: current[i], t0 * 1e-9, t1 * 1e-9) * 1e15
@@ -243,7 +233,6 @@ def charge(wave, name, t0, t1):
 
 
 def arc_figures(wave, clocking, items, vdd, load, leakage_w):
-    """Per measured cycle: the output that rose, its history, delays, slews, and energies."""
     # the residual after recovery is the pipeline bench's to judge; at the fastest ramps and the
     # greatest loads it exceeds the bench's limit
     faults = cycle_faults(wave, clocking, items, vdd, residual=False)
@@ -273,8 +262,7 @@ def arc_figures(wave, clocking, items, vdd, load, leakage_w):
 
 
 def input_charges(wave, items, changes, data_ramp):
-    """Charge in fC that A and A_N each draw over every edge of the pair, with A's new
-    value. A repeated item has no edge and is left out."""
+    """fC drawn by A and A_N over each edge of the pair, with A's new value"""
     found = []
     value = items[0]
     for time, new in sorted(changes):
@@ -289,12 +277,10 @@ def input_charges(wave, items, changes, data_ramp):
 # setup and hold
 
 def constraint_case(kind, sense, clocking, data_ramp, offset):
-    """Items and input changes of one constraint trial.
-
-    setup: item 2 carries the new value, whose 50% crossing comes offset ns before PC's 50%
-    rise of cycle 2. hold: item 2 is the old value, which arrives at the middle of the top of
-    cycle 1, where PCN holds the inputs off, and leaves offset ns after PC's 50% rise of cycle
-    2. rise is the sense of A's edge that is timed."""
+    """In a setup trial item 2 carries the new value, whose 50% crossing comes offset ns
+    before PC's 50% rise of cycle 2. In a hold trial item 2 is the old value, which arrives at
+    the middle of the top of cycle 1, where PCN holds the inputs off, and leaves offset ns after
+    PC's 50% rise of cycle 2. The sense is that of A's timed edge."""
     new = 1 if sense == "rise" else 0
     old = 1 - new
     if kind == "setup":
@@ -309,8 +295,17 @@ def constraint_case(kind, sense, clocking, data_ramp, offset):
 
 
 def search_steps(bracket):
-    """Bisection steps that narrow a bracket (ns) to SEARCH_RESOLUTION_NS."""
+    """steps that narrow a bracket in ns to SEARCH_RESOLUTION_NS"""
     return max(1, math.ceil(math.log2(bracket / SEARCH_RESOLUTION_NS)))
+
+
+def bad_offset(kind, ramp):
+    return -ramp if kind == "setup" else -ramp / 2
+
+
+def search_trials(kind, ramp):
+    """both ends of the bracket, then every bisection step"""
+    return 2 + search_steps(ramp - bad_offset(kind, ramp))
 
 
 def search(passes, ramp, kind):
@@ -318,7 +313,7 @@ def search(passes, ramp, kind):
     stage's own pipeline timing and must work. A setup offset of minus one ramp brings the
     input at the middle of the top, and a hold offset of minus half a ramp takes it away as PC
     starts to rise; both must fail."""
-    bad = -ramp if kind == "setup" else -ramp / 2
+    bad = bad_offset(kind, ramp)
     if not passes(ramp):
         raise ClockedError(f"{kind}: the stage fails with its input at the pipeline's timing")
     if passes(bad):
@@ -327,8 +322,7 @@ def search(passes, ramp, kind):
 
 
 def leakage_deck(cell, ports, stage, corner, netlist, state):
-    """Static power from every source with PC held at one rail. state: clock (0 or 1) and item,
-    with X and X_N set as the stage holds them."""
+    """power from every source with PC at one rail, and X and X_N as the stage holds them"""
     clock, item = state
     vdd = corner.vdd
     a, a_n = (name.lower() for name in stage.data)
@@ -375,24 +369,25 @@ def check_leakage_state(values, state, vdd, where):
 
 
 class ClockedCharacteriser:
-    """Arcs, constraints, capacitances, leakage and energy of power-clocked stages. Runs go
-    through the static characteriser, which holds the folder, the jobs and the run count."""
+    """runs go through the static characteriser, which holds the folder, jobs and count"""
 
     def __init__(self, base, transitions=CLOCK_TRANSITIONS_NS, loads=char.LOADS_FF):
-        char.check_indices(transitions, loads)
+        figures.check_indices(transitions, loads)
         self.base = base
         self.transitions = tuple(transitions)
         self.loads = tuple(loads)
-        self.lock = threading.Lock()
 
-    def _count(self, folder):
-        with self.lock:
-            self.base.runs += 1
-            print(f"  run {self.base.runs}: {folder}", flush=True)
+    def planned_runs(self):
+        """exact, since every search takes all of its bisection steps"""
+        constraints = sum(search_trials(kind, ramp_ns(clock))
+                          for kind in ("setup", "hold") for _ in ("rise", "fall")
+                          for clock in CONSTRAINT_CLOCK_NS for _ in CONSTRAINT_DATA_NS)
+        return (len(LEAKAGE_STATES) + len(ARRIVALS) * len(self.transitions) * len(self.loads)
+                + constraints)
 
     def _run(self, deck_text, folder, names=()):
         values = char.run(deck_text, folder, names, self.base.init)
-        self._count(folder)
+        self.base.finished()
         return values
 
     def _parallel(self, function, jobs):
@@ -401,13 +396,14 @@ class ClockedCharacteriser:
 
     def cell(self, cell, stage, corner, netlist, lef):
         ports = char.subckt_ports(netlist, cell)
-        names = char.SUPPLIES + (stage.clock, stage.gate) + stage.data + stage.outputs
+        names = figures.SUPPLIES + (stage.clock, stage.gate) + stage.data + stage.outputs
         for name in names:
             if name not in ports:
                 raise ClockedError(f"{netlist}: {cell} has no port {name}")
         folder = self.base.out / corner.name / cell
         shutil.rmtree(folder, ignore_errors=True)
         runs_before = self.base.runs
+        self.base.start(f"{corner.name} {cell}", self.planned_runs())
         vdd = corner.vdd
         where = f"{cell} at {corner.name}"
         result = {"cell": cell, "corner": corner.name, "vdd": vdd, "temp": corner.temp,
@@ -498,7 +494,7 @@ class ClockedCharacteriser:
 
     def constraint(self, cell, ports, stage, corner, netlist, folder, kind, sense,
                    clock_transition, data_transition):
-        """Setup or hold offset in ns of one table entry, by bisection."""
+        """setup or hold of one table entry in ns"""
         clocking = Clocking(ramp_ns(clock_transition), 4)
         data_ramp = ramp_ns(data_transition)
         count = [0]
@@ -523,8 +519,8 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_
 
 
 def fill_tables(tables, row, column, cycles):
-    """Delays and slews of the slowest cycle, energies as the mean of the flips' mean and the
-    repeats' mean, as random data would weigh them."""
+    """Delays and slews are those of the slowest cycle. Energies are the mean of the flips'
+    mean and the repeats' mean, as random data would weigh them."""
     for output, entry in tables.items():
         mine = [cycle for cycle in cycles if cycle["output"] == output]
         if {cycle["history"] for cycle in mine} != {"flip", "repeat"}:
@@ -542,10 +538,8 @@ def fill_tables(tables, row, column, cycles):
 
 
 def capacitances(stage, cycles, input_charges_fc, vdd):
-    """Charge over swing in fF. PC's is the charge that it gives the stage as it rises, less
-    what the loads take, and PCN's the charge that it gives as it rises, both over the repeated
-    items, since a flip adds the current of the two sides fighting. A's and A_N's are the
-    greatest over their edges."""
+    """Charge over swing in fF. PC and PCN are taken over the repeated items only, because a
+    flip adds the current of the two sides fighting. A and A_N take the greatest edge."""
     repeats = [cycle for cycle in cycles if cycle["history"] == "repeat"]
     if not repeats or not input_charges_fc:
         raise ClockedError("the capacitance run gave no repeated item or no input edge")

@@ -1,5 +1,8 @@
+import contextlib
+import io
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -7,7 +10,9 @@ from pathlib import Path
 import pytest
 
 from andorcheck import characterise as char
+from andorcheck import figures
 from andorcheck.characterise import CharacteriseError, Corner
+from andorcheck.figures import FigureError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -26,11 +31,26 @@ def test_corners_from_limits():
 
 
 @pytest.mark.parametrize("text", ["[[corner]]\nname = 'tt'\nvdd = 3.3\ntemp = 25\n",
-                                  "kind = 'cells'\n", "[[corner]\n"])
+                                  "kind = 'cells'\n", "[[corner]\n", "corner = [1, 2]\n",
+                                  "corner = 'tt'\n"])
 def test_corners_refused(tmp_path, text):
     path = tmp_path / "limits.toml"
     path.write_text(text)
     with pytest.raises(CharacteriseError):
+        char.corners(path)
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ("vdd = 3.3\n", 'vdd = "3.3V"\n', "vdd"),
+    ("temp = 25\n", "temp = true\n", "temp"),
+    ('process = "tt"\n', "process = 1\n", "process"),
+    ("vdd = 3.3\n", "vdd = 0\n", "vdd"),
+    ("vdd = 3.3\n", "", "vdd"),
+])
+def test_corner_key_refused(tmp_path, old, new, key):
+    path = tmp_path / "limits.toml"
+    path.write_text(char.LIMITS.read_text().replace(old, new, 1))
+    with pytest.raises(CharacteriseError, match=f"{path}.*tt_3p30V_25C.*{key}"):
         char.corners(path)
 
 
@@ -40,8 +60,8 @@ def test_corners_missing_file(tmp_path):
 
 
 def test_indices():
-    char.check_indices(char.TRANSITIONS_NS, char.LOADS_FF)
-    char.check_indices((0.1, 0.2), (1.0, 1.5))
+    figures.check_indices(char.TRANSITIONS_NS, char.LOADS_FF)
+    figures.check_indices((0.1, 0.2), (1.0, 1.5))
     assert char.TRANSITIONS_NS[0] == 0.1 and char.TRANSITIONS_NS[-1] == 60.0
     assert char.LOADS_FF[0] == 1.0 and char.LOADS_FF[-1] == 40.0
     assert 20.0 in char.LOADS_FF and 1.0 in char.TRANSITIONS_NS
@@ -56,8 +76,8 @@ def test_indices():
     ((60.0, 0.1), (1.0, 40.0)),
 ])
 def test_indices_refused(transitions, loads):
-    with pytest.raises(CharacteriseError):
-        char.check_indices(transitions, loads)
+    with pytest.raises(FigureError):
+        figures.check_indices(transitions, loads)
 
 
 # netlist and abstract
@@ -70,6 +90,46 @@ def test_subckt_ports(tmp_path):
         char.subckt_ports(path, "cel")
     with pytest.raises(CharacteriseError):
         char.subckt_ports(tmp_path / "none.spice", "cell")
+
+
+SUBCKT = """* cell, extracted
+.subckt cell A Y VDD VSS
+X0 Y A VSS VSS sg13_hv_nmos ad=0.34p pd=2.68u w=1u l=0.45u
++ pre_layout=0
+Cw0 A VDD 7.313e-17
+Rsubstrate sub 0 1m
+Rfloat0 sub 0 1e15
+.ends cell
+"""
+
+
+def test_netlist_values_read(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(SUBCKT)
+    assert char.subckt_ports(path, "cell") == ["A", "Y", "VDD", "VSS"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("7.313e-17", "5X", ":5: Cw0 has a garbled value '5X'"),
+    ("7.313e-17", "7.3e-17pF", ":5: Cw0 has a garbled value"),
+    ("Cw0 A VDD 7.313e-17", "Cw0 A VDD", ":5: Cw0 has no value"),
+    ("1e15", "1e15meg5", ":7: Rfloat0 has a garbled value"),
+    ("w=1u", "w=1X", ":3: X0 has a garbled value '1X'"),
+    ("pre_layout=0", "pre_layout=", ":3: X0 has a garbled value ''"),
+    ("X0 Y A VSS VSS sg13_hv_nmos ad=0.34p pd=2.68u w=1u l=0.45u\n+ pre_layout=0", "X0 Y",
+     ":3: X0 is cut short"),
+    (".ends cell\n", ".ends other\n", ":8: .ends other closes cell"),
+    (".ends cell\n", "", ":7: cell has no .ends"),
+    ("Rfloat0 sub 0 1e15\n.ends cell\n", "Rfl", ":7: Rfl has no value"),
+    ("Cw0 A VDD", ".param x=1\nCw0 A VDD", ":5: .param inside cell"),
+])
+def test_netlist_garbled(tmp_path, old, new, message):
+    path = tmp_path / "cell.spice"
+    assert old in SUBCKT
+    path.write_text(SUBCKT.replace(old, new))
+    with pytest.raises(CharacteriseError) as found:
+        char.subckt_ports(path, "cell")
+    assert str(found.value).startswith(f"{path}{message}")
 
 
 def test_lef_area(tmp_path):
@@ -153,7 +213,7 @@ def test_ramp_and_thresholds():
 # ngspice runs
 
 def test_failed_run(tmp_path):
-    with pytest.raises(CharacteriseError, match="ngspice"):
+    with pytest.raises(CharacteriseError, match="ngspice failed in .*: [Ee]rror"):
         char.run("* garbled\nvx a 0 pwl(0\n.tran 1n\n.end\n", tmp_path / "run",
                  ("delay_rise",), char.spiceinit())
 
@@ -162,6 +222,16 @@ def test_run_without_measure(tmp_path):
     deck = "* no measure\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
     with pytest.raises(CharacteriseError, match="delay_rise"):
         char.run(deck, tmp_path / "run", ("delay_rise",), char.spiceinit())
+
+
+def test_progress_lines(tmp_path, capsys):
+    characteriser = char.Characteriser(tmp_path / "out", 2)
+    characteriser.start("tt hv_inv", 3)
+    characteriser.finished()
+    characteriser.finished()
+    assert capsys.readouterr().out.splitlines() == ["  tt hv_inv: 1/3 ngspice runs",
+                                                    "  tt hv_inv: 2/3 ngspice runs"]
+    assert characteriser.runs == 2
 
 
 @pytest.mark.parametrize("text, message", [
@@ -194,21 +264,24 @@ def hv_inv(tmp_path_factory):
     assert NETLIST.exists(), "run make characterise first: build/extracted/hv_inv.spice is missing"
     out = tmp_path_factory.mktemp("characterise")
     characteriser = char.Characteriser(out, char.cores(), **SMALL_GRID)
-    result = characteriser.cell("hv_inv", TT, NETLIST, ROOT / "lef" / "hv_inv.lef", ["A"],
-                                {"Y": "!A"})
-    return result, characteriser.runs
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        result = characteriser.cell("hv_inv", TT, NETLIST, ROOT / "lef" / "hv_inv.lef", ["A"],
+                                    {"Y": "!A"})
+    return result, characteriser.runs, printed.getvalue().splitlines()
 
 
 def test_hv_inv_runs(hv_inv):
-    result, runs = hv_inv
+    result, runs, progress = hv_inv
     # two leakage states, then one run per grid point carrying both edges
     assert runs == 2 + 4
+    assert progress == [f"  tt_3p30V_25C hv_inv: {done}/6 ngspice runs" for done in range(1, 7)]
     assert result["runs"] == runs
     assert result["area_um2"] == pytest.approx(1.44 * 5.04)
 
 
 def test_leakage_second_simulation(hv_inv, tmp_path):
-    result, _ = hv_inv
+    result, _, _ = hv_inv
     leakage = {entry["state"]["A"]: entry["watt"] for entry in result["leakage"]}
     devices = _case_deck("hv_off_devices.sp", tmp_path)
     # the two states differ by more than twice, so a swap fails
@@ -218,7 +291,7 @@ def test_leakage_second_simulation(hv_inv, tmp_path):
 
 
 def test_capacitance_hand_calculation(hv_inv):
-    result, _ = hv_inv
+    result, _, _ = hv_inv
     # gate area times the inversion capacitance given in the andorcheck architecture (process
     # and operating points), plus the extracted wiring of A, with the A to Y coupling counted
     # twice for the opposite swing
@@ -238,7 +311,7 @@ def test_capacitance_hand_calculation(hv_inv):
 
 
 def test_energy_second_simulation(hv_inv, tmp_path):
-    result, _ = hv_inv
+    result, _, _ = hv_inv
     arc = result["arcs"][0]
     unloaded = {edge: value * 1e15 for edge, value in _case_deck("hv_inv_unloaded.sp",
                                                                    tmp_path).items()}
@@ -250,7 +323,7 @@ def test_energy_second_simulation(hv_inv, tmp_path):
 
 
 def test_hv_inv_tables(hv_inv):
-    result, _ = hv_inv
+    result, _, _ = hv_inv
     arc = result["arcs"][0]
     assert (arc["output"], arc["pin"], arc["sense"]) == ("Y", "A", "negative_unate")
     for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
@@ -303,3 +376,125 @@ def test_command_refuses_in_one_line(cell, message, tmp_path):
     assert len(lines) == 1 and lines[0].startswith("characterise: ") and message in lines[0]
     if message == "cannot read":
         assert str(tmp_path / "extracted" / f"{cell}.spice") in lines[0]
+
+
+# command under bad input
+
+CORNERS = ("tt_3p30V_25C", "ss_3p00V_125C")
+
+
+def command(*args):
+    return subprocess.run([sys.executable, "-m", "andorcheck.characterise", *args], cwd=ROOT,
+                          capture_output=True, text=True,
+                          env=dict(os.environ, PYTHONPATH=str(ROOT)))
+
+
+def refused(done, *parts):
+    assert done.returncode != 0, done.stdout
+    lines = done.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("characterise: "), done.stderr
+    for part in parts:
+        assert part in lines[0], (part, lines[0])
+
+
+@pytest.fixture
+def earlier(tmp_path):
+    out = tmp_path / "build"
+    for folder in ("extracted", "lef"):
+        shutil.copytree(ROOT / "build" / folder, out / folder)
+    for corner in CORNERS:
+        run = out / "characterise" / corner / "hv_inv" / "leakage_A0"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text("earlier run\n")
+        (out / "characterise" / corner / "hv_inv.json").write_text("{}\n")
+        (out / "characterise" / corner / "hv_tap.json").write_text("{}\n")
+    for folder, name in (("lib", "andorcheck_tt_3p30V_25C.lib"), ("verilog", "hv_inv.v")):
+        (out / folder).mkdir()
+        (out / folder / name).write_text("earlier\n")
+    return out
+
+
+def results(out):
+    return {path.relative_to(out): path.read_bytes() for path in sorted(out.rglob("*"))
+            if path.is_file() and path.relative_to(out).parts[0] in ("characterise", "lib",
+                                                                       "verilog")}
+
+
+def test_garbled_value_refused(earlier):
+    netlist = earlier / "extracted" / "hv_inv.spice"
+    netlist.write_text(netlist.read_text().replace("Cw0 A VDD 7.313e-17", "Cw0 A VDD 5X"))
+    before = results(earlier)
+    refused(command("hv_inv", "--out", str(earlier), "--jobs", "2"), f"{netlist}:5", "5X")
+    assert results(earlier) == before
+
+
+def test_truncated_netlist_keeps_earlier_results(earlier):
+    netlist = earlier / "extracted" / "hv_inv.spice"
+    netlist.write_text(netlist.read_text()[:400])
+    before = results(earlier)
+    refused(command("hv_inv", "--out", str(earlier), "--jobs", "2"), str(netlist), ".ends")
+    assert results(earlier) == before
+
+
+def test_missing_cdl_refused(earlier, tmp_path):
+    root = tmp_path / "root"
+    (root / "cells").mkdir(parents=True)
+    before = results(earlier)
+    refused(command("hv_tap", "--root", str(root), "--out", str(earlier)),
+            str(root / "cells" / "hv_tap.cdl"))
+    assert results(earlier) == before
+
+
+def test_truncated_cdl_refused(earlier, tmp_path):
+    root = tmp_path / "root"
+    (root / "cells").mkdir(parents=True)
+    text = (ROOT / "cells" / "hv_inv.cdl").read_text()
+    (root / "cells" / "hv_inv.cdl").write_text(text[:text.index(".ENDS")])
+    refused(command("hv_inv", "--root", str(root), "--out", str(earlier)),
+            str(root / "cells" / "hv_inv.cdl"))
+
+
+@pytest.mark.parametrize("folder", ["lib", "verilog", "characterise/ss_3p00V_125C"])
+def test_unwritable_out_refused(earlier, folder):
+    blocked = earlier / folder
+    shutil.rmtree(blocked)
+    blocked.write_text("a file where a folder must go\n")
+    before = results(earlier)
+    refused(command("hv_tap", "--out", str(earlier)), str(blocked))
+    assert results(earlier) == before
+
+
+def test_limits_value_refused(earlier, tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text((ROOT / "signoff" / "andorcheck.limits.toml").read_text()
+                      .replace("vdd = 3.3\n", 'vdd = "3.3V"\n'))
+    before = results(earlier)
+    refused(command("hv_tap", "--out", str(earlier), "--limits", str(limits)), str(limits),
+            "vdd", "3.3V")
+    assert results(earlier) == before
+
+
+def test_run_replaces_only_its_own_results(earlier):
+    done = command("hv_tap", "--out", str(earlier), "--jobs", "2")
+    assert done.returncode == 0, done.stderr
+    lines = [line.strip() for line in done.stdout.splitlines()]
+    for corner in CORNERS:
+        assert f"{corner} hv_tap: 1/1 ngspice runs" in lines
+        assert (earlier / "characterise" / corner / "hv_inv" / "leakage_A0" / "run.log").exists()
+        assert (earlier / "characterise" / corner / "hv_inv.json").read_text() == "{}\n"
+        assert '"cell": "hv_tap"' in (earlier / "characterise" / corner / "hv_tap.json").read_text()
+        assert (earlier / "characterise" / corner / "hv_tap" / "leakage_none" / "run.log").exists()
+    assert "cell (hv_tap)" in (earlier / "lib" / "andorcheck_tt_3p30V_25C.lib").read_text()
+    assert (earlier / "verilog" / "hv_tap.v").exists()
+    assert (earlier / "verilog" / "hv_inv.v").read_text() == "earlier\n"
+    assert sorted(path.name for path in earlier.iterdir()) == ["characterise", "extracted",
+                                                               "lef", "lib", "verilog"]
+
+
+def test_failed_run_keeps_earlier_results(earlier):
+    netlist = earlier / "extracted" / "hv_inv.spice"
+    netlist.write_text(netlist.read_text().replace("sg13_hv_pmos", "nomodel"))
+    before = results(earlier)
+    done = command("hv_inv", "--out", str(earlier), "--jobs", "2")
+    refused(done, "ngspice failed in", str(earlier / char.PARTIAL))
+    assert results(earlier) == before

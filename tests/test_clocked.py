@@ -2,8 +2,9 @@ import pytest
 
 from andorcheck import characterise as char
 from andorcheck import clocked, liberty, logic, pipeline
-from andorcheck.characterise import CharacteriseError, Corner
+from andorcheck.characterise import Corner
 from andorcheck.clocked import ClockedError, Clocking
+from andorcheck.figures import FigureError
 from andorcheck.liberty import LibertyError
 
 CORNER = Corner("tt_3p30V_25C", "tt", 3.3, 25.0)
@@ -449,6 +450,7 @@ def test_search(kind, bad, share):
 
     found = clocked.search(passes, RAMP, kind)
     assert tried[:2] == [RAMP, bad]
+    assert len(tried) == clocked.search_trials(kind, RAMP)
     assert passes(found)
     assert threshold <= found <= threshold + clocked.SEARCH_RESOLUTION_NS
 
@@ -515,11 +517,23 @@ def test_cell_missing_port(tmp_path):
         stages.cell("ierl_hv_buf", STAGE, CORNER, netlist, tmp_path / "ierl_hv_buf.lef")
 
 
+def test_planned_runs(tmp_path):
+    stages = clocked.ClockedCharacteriser(char.Characteriser(tmp_path / "out", 1))
+    # setup at 4 and 16 ns takes 10 and 12 trials, hold 9 and 11, each for two senses and
+    # two input transitions
+    assert clocked.search_trials("setup", clocked.ramp_ns(4.0)) == 10
+    assert clocked.search_trials("hold", clocked.ramp_ns(16.0)) == 11
+    assert stages.planned_runs() == 4 + 2 * 25 + 4 * (10 + 12 + 9 + 11)
+    smaller = clocked.ClockedCharacteriser(char.Characteriser(tmp_path / "out", 1),
+                                           transitions=(4.0, 8.0), loads=(1.0, 20.0, 40.0))
+    assert smaller.planned_runs() == 4 + 2 * 6 + 4 * (10 + 12 + 9 + 11)
+
+
 def test_characteriser_indices_refused(tmp_path):
     base = char.Characteriser(tmp_path / "out", 1)
-    with pytest.raises(CharacteriseError):
+    with pytest.raises(FigureError):
         clocked.ClockedCharacteriser(base, transitions=(4.0,))
-    with pytest.raises(CharacteriseError):
+    with pytest.raises(FigureError):
         clocked.ClockedCharacteriser(base, loads=(20.0, 1.0))
 
 

@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 from andorcheck import liberty
-from andorcheck.characterise import CharacteriseError, Corner
+from andorcheck.characterise import Corner
+from andorcheck.figures import FigureError
 from andorcheck.liberty import LibertyError
 from andorcheck.logic import LogicError
 
@@ -265,9 +266,9 @@ def test_index_refused(transitions, loads):
     entry = {name: grid(1, rows, columns) for name in liberty.TABLES + ("rise_energy",
                                                                        "fall_energy")}
     entry.update(output="Y", pin="A", sense="negative_unate")
-    with pytest.raises(CharacteriseError):
+    with pytest.raises(FigureError):
         liberty.cell_text(result(transitions_ns=transitions, loads_ff=loads, arcs=[entry]))
-    with pytest.raises(CharacteriseError):
+    with pytest.raises(FigureError):
         liberty.specify_delays(result(transitions_ns=transitions, loads_ff=loads, arcs=[entry]))
 
 
