@@ -4,8 +4,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 from . import characterise as char
-from . import figures, pipeline
-from .figures import INPUT_THRESHOLD, OUTPUT_THRESHOLD, SLEW_LOWER, SLEW_UPPER, ramp_ns
+from . import pipeline
+from .figures import (INPUT_THRESHOLD, OUTPUT_THRESHOLD, SLEW_LOWER, SLEW_UPPER, SUPPLIES,
+                      check_indices, ramp_ns)
 from .stagebench import bisect_shift as bisect
 
 # transition index of PC (ns). A sinusoidal ramp of length T has a 20% to 80% time of 0.41 T,
@@ -372,7 +373,7 @@ class ClockedCharacteriser:
     """runs go through the static characteriser, which holds the folder, jobs and count"""
 
     def __init__(self, base, transitions=CLOCK_TRANSITIONS_NS, loads=char.LOADS_FF):
-        figures.check_indices(transitions, loads)
+        check_indices(transitions, loads)
         self.base = base
         self.transitions = tuple(transitions)
         self.loads = tuple(loads)
@@ -396,7 +397,7 @@ class ClockedCharacteriser:
 
     def cell(self, cell, stage, corner, netlist, lef):
         ports = char.subckt_ports(netlist, cell)
-        names = figures.SUPPLIES + (stage.clock, stage.gate) + stage.data + stage.outputs
+        names = SUPPLIES + (stage.clock, stage.gate) + stage.data + stage.outputs
         for name in names:
             if name not in ports:
                 raise ClockedError(f"{netlist}: {cell} has no port {name}")
