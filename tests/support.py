@@ -1,3 +1,4 @@
+import os
 from dataclasses import replace
 from pathlib import Path
 
@@ -14,3 +15,13 @@ def generate(path, run_dir):
     return {name: (subckt, {spec.name: Device(spec, paths[f"{name}_{spec.name}"])
                             for spec in subckt.devices})
             for name, subckt in subckts.items()}
+
+
+def jobs():
+    """parallel ngspice runs of a test: JOBS from make, else every core"""
+    text = os.environ.get("JOBS", "").strip()
+    if not text:
+        return len(os.sched_getaffinity(0))
+    if not text.isdigit() or int(text) < 1:
+        raise ValueError(f"environment JOBS={text!r} is not a whole number of runs")
+    return int(text)

@@ -13,6 +13,7 @@ from andorcheck import characterise as char
 from andorcheck import figures
 from andorcheck.characterise import CharacteriseError, Corner
 from andorcheck.figures import FigureError
+from support import jobs
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -263,7 +264,7 @@ def _case_deck(name, tmp_path):
 def hv_inv(tmp_path_factory):
     assert NETLIST.exists(), "run make characterise first: build/extracted/hv_inv.spice is missing"
     out = tmp_path_factory.mktemp("characterise")
-    characteriser = char.Characteriser(out, char.cores(), **SMALL_GRID)
+    characteriser = char.Characteriser(out, jobs(), **SMALL_GRID)
     printed = io.StringIO()
     with contextlib.redirect_stdout(printed):
         result = characteriser.cell("hv_inv", TT, NETLIST, ROOT / "lef" / "hv_inv.lef", ["A"],
@@ -340,7 +341,7 @@ def aoi21(tmp_path_factory):
     out = tmp_path_factory.mktemp("aoi21")
     lef = out / "case_aoi21.lef"
     lef.write_text("MACRO case_aoi21\n  SIZE 3.36 BY 6.72 ;\nEND case_aoi21\n")
-    characteriser = char.Characteriser(out, char.cores(), **SMALL_GRID)
+    characteriser = char.Characteriser(out, jobs(), **SMALL_GRID)
     return characteriser.cell("case_aoi21", TT, CASES / "case_aoi21.spice", lef,
                               ["A1", "A2", "B1"], {"Y": "!((A1&A2)|B1)"})
 

@@ -11,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from andorcheck import characterise, clocked, logic, stagebench
+from support import jobs
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "ierl_hv_buf"
@@ -296,14 +297,15 @@ def test_setup_and_hold_against_the_pipeline_bench(tmp_path, monkeypatch):
 
     # a sinusoidal ramp passes 20% to 80% of its swing in 0.41 of its length
     transition = 0.41 * ramp
-    base = characterise.Characteriser(tmp_path / "characterise", characterise.cores())
+    base = characterise.Characteriser(tmp_path / "characterise", jobs())
     stages = clocked.ClockedCharacteriser(base)
     corner = characterise.corners()[CORNER]
     stage = logic.CLOCKED[CELL]
     ports = characterise.subckt_ports(netlist(), CELL)
-    jobs = [(CELL, ports, stage, corner, netlist(), tmp_path / "characterise", kind, sense,
-             transition, transition) for kind in ("setup", "hold") for sense in ("rise", "fall")]
-    setup_rise, setup_fall, hold_rise, hold_fall = stages._parallel(stages.constraint, jobs)
+    searches = [(CELL, ports, stage, corner, netlist(), tmp_path / "characterise", kind, sense,
+                 transition, transition)
+                for kind in ("setup", "hold") for sense in ("rise", "fall")]
+    setup_rise, setup_fall, hold_rise, hold_fall = stages._parallel(stages.constraint, searches)
     own_setup, own_hold = max(setup_rise, setup_fall), max(hold_rise, hold_fall)
     assert abs(own_setup - bench_setup) <= BENCH_AGREEMENT * ramp, (own_setup, bench_setup)
     assert abs(own_hold - bench_hold) <= BENCH_AGREEMENT * ramp, (own_hold, bench_hold)

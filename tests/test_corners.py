@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from andorcheck import stagebench, sweep
-from andorcheck.characterise import cores
+from support import jobs
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "extracted" / "ierl_hv_buf.spice"
@@ -47,7 +47,7 @@ def results(tmp_path_factory, worst):
         except (stagebench.BenchError, stagebench.pipeline.PipelineError) as error:
             return error
 
-    with ThreadPoolExecutor(cores()) as pool:
+    with ThreadPoolExecutor(jobs()) as pool:
         return dict(zip(points, pool.map(one, points)))
 
 
