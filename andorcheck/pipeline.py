@@ -1,20 +1,22 @@
-"""Figures of the pipeline benches, read from the waveforms that ngspice writes."""
+"""pipeline bench figures"""
 
 import argparse
 import bisect
+import math
 import os
 import re
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "pipeline.sp"
+STATIC_DECK = ROOT / "benches" / "pipeline_inv.sp"
+
 STAGES = 4
 HIGH = 0.9
 LOW = 0.1
 
-# energy window in ramp times: clock periods 2 to 10, clear of the start-up of the chain
-WINDOW = (4, 22)
-
-# the post-processing must agree with ngspice's own measures of the same run
+# agreement with ngspice's own measures of the same run
 RESIDUAL_AGREEMENT_V = 0.002
 ENERGY_AGREEMENT = 0.01
 DELAY_AGREEMENT_S = 2e-12
@@ -27,6 +29,55 @@ STATIC_VECTORS = ["ref", "vdd", "d"] + [f"y{k}" for k in range(1, STAGES + 1)] +
 
 class PipelineError(ValueError):
     pass
+
+
+def deck_params(deck, names):
+    """Values of the named .params of a deck, each given once as a plain number."""
+    deck = Path(deck)
+    try:
+        lines = deck.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise PipelineError(f"cannot read {deck}: {error}") from None
+    found = {}
+    for number, line in enumerate(lines, 1):
+        words = line.split(None, 1)
+        if not words or words[0].lower() != ".param":
+            continue
+        rest = words[1] if len(words) > 1 else ""
+        for name, value in re.findall(r"(\w+)\s*=\s*([^\s=]*)", rest):
+            name = name.lower()
+            if name not in names:
+                continue
+            if name in found:
+                raise PipelineError(f"{deck}:{number}: .param {name} a second time")
+            try:
+                found[name] = float(value)
+            except ValueError:
+                raise PipelineError(f"{deck}:{number}: .param {name} is not a number: "
+                                    f"{value!r}") from None
+            if not math.isfinite(found[name]):
+                raise PipelineError(f"{deck}:{number}: .param {name} is not finite")
+    for name in names:
+        if name not in found:
+            raise PipelineError(f"{deck}: no .param {name}")
+    return found
+
+
+def energy_window(deck=DECK):
+    """Start and end of the energy window, in ramp times T."""
+    found = deck_params(deck, ("energy_from", "energy_to"))
+    start, end = found["energy_from"], found["energy_to"]
+    if not 0 <= start < end:
+        raise PipelineError(f"{deck}: energy window {start:g}T to {end:g}T is empty")
+    return start, end
+
+
+def residual_item(deck=DECK):
+    """The item whose residual at X_N of the last stage the deck measures."""
+    item = deck_params(deck, ("residual_item",))["residual_item"]
+    if item < 1 or item != int(item):
+        raise PipelineError(f"{deck}: .param residual_item {item:g} is not an item of the data")
+    return int(item)
 
 
 class Waveform:
@@ -156,7 +207,7 @@ def data_items(wave, ramp):
     return items
 
 
-def ierl_figures(wave, vdd):
+def ierl_figures(wave, vdd, window):
     """Every output of every stage is judged at the peak of its own clock, where it must equal
     the data, and at the trough that follows, where it must have returned near 0 V. Stage k
     holds item n at (2n + k)T."""
@@ -181,7 +232,7 @@ def ierl_figures(wave, vdd):
         raise PipelineError("the run is too short to judge any stage")
     worst = max(residuals)
 
-    start, end = (value * ramp for value in WINDOW)
+    start, end = (value * ramp for value in window)
     cycles = (end - start) / (2 * ramp)
     pc_energy = wave.integral(lambda i: -wave["pc"][i] * wave["i_pc"][i], start, end)
     pcn_energy = wave.integral(lambda i: -wave["pcn"][i] * wave["i_pcn"][i], start, end)
@@ -224,7 +275,7 @@ def ierl_figures(wave, vdd):
     }
 
 
-def static_figures(wave, vdd):
+def static_figures(wave, vdd, window):
     """The inverter chain is judged in the middle of each data item, where stage k holds the
     item inverted k times, and its energy is drawn from VDD over the same window."""
     ramp = ramp_time(wave, "ref", vdd)
@@ -236,7 +287,7 @@ def static_figures(wave, vdd):
             expected = items[n] ^ (stage % 2 == 1)
             if (value < HIGH * vdd) if expected else (value > LOW * vdd):
                 mismatches.append((stage, n))
-    start, end = (value * ramp for value in WINDOW)
+    start, end = (value * ramp for value in window)
     cycles = (end - start) / (2 * ramp)
     energy = wave.integral(lambda i: -wave["vdd"][i] * wave["i_vdd"][i], start, end)
     return {"ramp_ns": ramp * 1e9, "mismatches": len(mismatches), "mismatch_list": mismatches,
@@ -266,10 +317,11 @@ def _agree(name, own, meas, absolute=None, relative=None):
                             f"{meas:.6g}")
 
 
-def post_ierl(folder, vdd):
-    folder = Path(folder)
+def post_ierl(folder, vdd, deck=None):
+    folder, deck = Path(folder), deck or DECK
+    window, item = energy_window(deck), residual_item(deck)
     wave = read_wrdata(folder / "pipeline.txt", IERL_VECTORS)
-    figures = ierl_figures(wave, vdd)
+    figures = ierl_figures(wave, vdd, window)
     meas = measures(folder / "run.log")
     needed = ["residual_meas_v", "energy_pc_meas_j", "energy_vss1_meas_j"]
     if 1 in figures["delays"]:
@@ -278,11 +330,12 @@ def post_ierl(folder, vdd):
         if name not in meas:
             raise PipelineError(f"{folder}/run.log has no {name}")
     own = {(stage, n, rail): value for value, stage, n, rail in figures["residual_table"]}
-    key = (STAGES, 6, f"x{STAGES}_n")
+    rail = f"x{STAGES}_n"
+    key = (STAGES, item, rail)
     if key not in own:
         raise PipelineError("the run ends before the residual that ngspice measures")
-    _agree("residual of x4_n after item 6", own[key], meas["residual_meas_v"],
-           absolute=RESIDUAL_AGREEMENT_V)
+    _agree(f"residual of {rail} after item {item}", own[key],
+           meas["residual_meas_v"], absolute=RESIDUAL_AGREEMENT_V)
     _agree("energy from PC", figures["pc_energy_j"], meas["energy_pc_meas_j"],
            relative=ENERGY_AGREEMENT)
     _agree("energy of stage 1 to VSS", figures["vss1_energy_j"], meas["energy_vss1_meas_j"],
@@ -296,10 +349,14 @@ def post_ierl(folder, vdd):
     return figures
 
 
-def post_static(folder, vdd):
-    folder = Path(folder)
+def post_static(folder, vdd, deck=None, static_deck=None):
+    folder, deck, static_deck = Path(folder), deck or DECK, static_deck or STATIC_DECK
+    window, own = energy_window(deck), energy_window(static_deck)
+    if own != window:
+        raise PipelineError(f"{static_deck}: energy window {own[0]:g}T to {own[1]:g}T, not the "
+                            f"{window[0]:g}T to {window[1]:g}T of {deck}")
     wave = read_wrdata(folder / "pipeline.txt", STATIC_VECTORS)
-    figures = static_figures(wave, vdd)
+    figures = static_figures(wave, vdd, window)
     meas = measures(folder / "run.log")
     if "energy_vdd_meas_j" not in meas:
         raise PipelineError(f"{folder}/run.log has no energy_vdd_meas_j")

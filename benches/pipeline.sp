@@ -41,16 +41,22 @@ ban a_n 0 v=(1-v(d))*v(pcn)
 
 .option method=gear
 .tran {tr/200} {29*tr}
+* quit ends the run after the control block, which ngspice -b would otherwise follow with
+* a second run of the same analysis
 .control
 run
 wrdata pipeline.txt v(pc) v(pcn) v(d) v(x1) v(x1_n) v(x2) v(x2_n) v(x3) v(x3_n) v(x4) v(x4_n) i(vpc) i(vpcn) i(vss1) i(vss2) i(vss3) i(vss4)
+quit
 .endc
 
-* checks of the post-processing, made by ngspice itself: residual of X_N of stage 4 at the
-* trough of PCN after item 6, delay from PC to X of stage 1 for item 1, and over clock
-* periods 2 to 10 the energy drawn from PC and the part of it that stage 1 takes to VSS
-.meas tran residual_meas_v find v(x4_n) at={17*tr}
+* energy window 4T to 22T in ramp times, nine clock periods after the chain starts up, and the
+* item n whose residual at X_N of stage 4 is measured at the trough (2n + 5)T, both read by
+* andorcheck/pipeline.py
+.param energy_from=4 energy_to=22 residual_item=6
+
+* checks of the post-processing
+.meas tran residual_meas_v find v(x4_n) at={(2*residual_item+5)*tr}
 .meas tran delay_meas_s trig v(pc) val={vdd/2} rise=2 targ v(x1) val={vdd/2} rise=1
-.meas tran energy_pc_meas_j integ par('-v(pc)*i(vpc)') from={4*tr} to={22*tr}
-.meas tran energy_vss1_meas_j integ par('v(pc)*i(vss1)') from={4*tr} to={22*tr}
+.meas tran energy_pc_meas_j integ par('-v(pc)*i(vpc)') from={energy_from*tr} to={energy_to*tr}
+.meas tran energy_vss1_meas_j integ par('v(pc)*i(vss1)') from={energy_from*tr} to={energy_to*tr}
 .end

@@ -22,10 +22,15 @@ vd d 0 pwl(0 0 {1*tr-0.25n} 0 {1*tr+0.25n} {vdd} {5*tr-0.25n} {vdd} {5*tr+0.25n}
 
 .option method=gear
 .tran {tr/200} {29*tr}
+* quit ends the run after the control block, which ngspice -b would otherwise follow with
+* a second run of the same analysis
 .control
 run
 wrdata pipeline.txt v(ref) v(vdd) v(d) v(y1) v(y2) v(y3) v(y4) i(vdd)
+quit
 .endc
 
-.meas tran energy_vdd_meas_j integ par('-v(vdd)*i(vdd)') from={4*tr} to={22*tr}
+* energy window of benches/pipeline.sp, checked against it by andorcheck/pipeline.py
+.param energy_from=4 energy_to=22
+.meas tran energy_vdd_meas_j integ par('-v(vdd)*i(vdd)') from={energy_from*tr} to={energy_to*tr}
 .end

@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -543,3 +544,238 @@ def test_module_runs(tmp_path):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert len(result.stdout.splitlines()) == 6
+
+
+# energy window and residual item of the decks
+
+def test_window_and_item_of_the_deck():
+    assert pipeline.energy_window() == (4.0, 22.0)
+    assert pipeline.residual_item() == 6
+
+
+def test_decks_state_no_window_of_their_own():
+    for deck in (pipeline.DECK, pipeline.STATIC_DECK):
+        meas = [line for line in deck.read_text().splitlines() if line.startswith(".meas")]
+        assert meas and not any(re.search(r"(from|to|at)=\{\d", line) for line in meas)
+    assert pipeline.energy_window(pipeline.STATIC_DECK) == pipeline.energy_window()
+
+
+def deck(tmp_path, text):
+    path = tmp_path / "deck.sp"
+    path.write_text("* bench\n.param tr=20n\n" + text + ".end\n")
+    return path
+
+
+@pytest.mark.parametrize("text, window", [
+    (".param energy_from=4 energy_to=22\n", (4, 22)),
+    (".PARAM Energy_From = 2.5  energy_to=8\n", (2.5, 8)),
+    (".param energy_to=8\n.param energy_from=0\n", (0, 8)),
+])
+def test_energy_window_read(tmp_path, text, window):
+    assert pipeline.energy_window(deck(tmp_path, text)) == window
+
+
+@pytest.mark.parametrize("text, message", [
+    (".param energy_from=4\n", "deck.sp: no .param energy_to"),
+    ("* .param energy_from=4 energy_to=22\n", "deck.sp: no .param energy_from"),
+    (".param energy_from=4n energy_to=22\n", r"deck.sp:3: .param energy_from is not a number"),
+    (".param energy_from= energy_to=22\n", r"deck.sp:3: .param energy_from is not a number"),
+    (".param energy_from=4 energy_to=nan\n", r"deck.sp:3: .param energy_to is not finite"),
+    (".param energy_from=4 energy_to=22\n.param energy_to=20\n",
+     r"deck.sp:4: .param energy_to a second time"),
+    (".param energy_from=22 energy_to=22\n", "window 22T to 22T is empty"),
+    (".param energy_from=-1 energy_to=22\n", "window -1T to 22T is empty"),
+])
+def test_energy_window_refused(tmp_path, text, message):
+    with pytest.raises(PipelineError, match=message):
+        pipeline.energy_window(deck(tmp_path, text))
+
+
+def test_energy_window_of_a_missing_deck(tmp_path):
+    with pytest.raises(PipelineError, match="cannot read .*absent.sp"):
+        pipeline.energy_window(tmp_path / "absent.sp")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no .param residual_item"),
+    (".param residual_item=0\n", "residual_item 0 is not an item"),
+    (".param residual_item=6.5\n", "residual_item 6.5 is not an item"),
+    (".param residual_item=six\n", "deck.sp:3: .param residual_item is not a number"),
+])
+def test_residual_item_refused(tmp_path, text, message):
+    with pytest.raises(PipelineError, match=message):
+        pipeline.residual_item(deck(tmp_path, text))
+
+
+def test_residual_item_read_from_the_deck(tmp_path):
+    """A deck that measures item 7 makes the post compare x4_n after item 7, at 19T."""
+    path = deck(tmp_path, ".param energy_from=4 energy_to=22 residual_item=7\n")
+    time, vectors = ierl_run()
+    vectors["x4_n"][index(19)] = 0.05
+    folder = tmp_path / "run"
+    folder.mkdir()
+    write_run(folder, (time, vectors), residual_meas_v=0.05)
+    pipeline.post_ierl(folder, VDD, path)
+    with pytest.raises(PipelineError, match="residual of x4_n after item 6"):
+        pipeline.post_ierl(folder, VDD)
+
+
+def test_energy_window_read_from_the_deck(tmp_path):
+    # 2 uA from each clock at a mean of 1.65 V, per stage per period, whatever the window
+    path = deck(tmp_path, ".param energy_from=6 energy_to=16 residual_item=6\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    energy = PC_ENERGY * (16 - 6) / (22 - 4)
+    write_run(folder, energy_pc_meas_j=energy, energy_vss1_meas_j=VSS1_ENERGY * 10 / 18)
+    figures = pipeline.post_ierl(folder, VDD, path)
+    assert figures["pc_energy_j"] == pytest.approx(energy, rel=1e-6)
+    assert figures["energy_fj"] == pytest.approx(66.0, rel=1e-6)
+
+
+def test_static_deck_with_another_window_fails(tmp_path):
+    static = deck(tmp_path, ".param energy_from=4 energy_to=20\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    write_static(folder)
+    with pytest.raises(PipelineError, match="deck.sp: energy window 4T to 20T, not the 4T to 22T"):
+        pipeline.post_static(folder, VDD, static_deck=static)
+
+
+def test_command_line_with_garbled_deck_fails(tmp_path, capsys, monkeypatch):
+    write_run(tmp_path)
+    monkeypatch.setattr(pipeline, "DECK", deck(tmp_path, ".param energy_from=4 energy_to=x\n"))
+    assert exit_code(["post", "--folder", str(tmp_path), "--vdd", "3.3"]) == 1
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and "deck.sp:3: .param energy_to is not a number" in err
+
+
+# interpolation and crossings on unequal time steps
+
+def uneven_wave():
+    """Steps of 1, 2 and 0.5 ns, with values on a line of slope 2 V/ns plus 1 V."""
+    time = [0.0, 1e-9, 3e-9, 3.5e-9]
+    values = [1.0, 3.0, 7.0, 8.0]
+    return pipeline.Waveform(time, {"v": values, "w": [1.0, 2.0, 6.0, 5.0]})
+
+
+@pytest.mark.parametrize("t, value", [(0.5e-9, 1.5), (2e-9, 4.0), (3.25e-9, 5.5), (3e-9, 6.0),
+                                      (0.0, 1.0), (3.5e-9, 5.0)])
+def test_at_interpolates_between_unequal_steps(t, value):
+    assert uneven_wave().at("w", t) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("t", [-1e-12, 3.5e-9 + 1e-12])
+def test_at_outside_the_run(t):
+    with pytest.raises(PipelineError, match="outside the run"):
+        uneven_wave().at("w", t)
+
+
+@pytest.mark.parametrize("t0, t1", [(0.5e-9, 3.25e-9), (2e-9, 3.25e-9), (0.0, 3.5e-9),
+                                    (1e-9, 3e-9), (1.5e-9, 2.5e-9)])
+def test_integral_of_a_line_between_unequal_steps(t0, t1):
+    # the trapezoids are exact on a line, so only the interpolated ends can be wrong
+    wave = uneven_wave()
+    values = wave["v"]
+    exact = ((t1 - t0) * 1.0 + (t1 ** 2 - t0 ** 2) * 1e9) * 1e9
+    assert wave.integral(lambda i: values[i], t0, t1) * 1e9 == pytest.approx(exact, rel=1e-12)
+
+
+@pytest.mark.parametrize("t0, t1", [(1e-9, 1e-9), (2e-9, 1e-9), (-1e-12, 1e-9),
+                                    (1e-9, 3.5e-9 + 1e-12)])
+def test_integral_outside_the_run_or_empty(t0, t1):
+    wave = uneven_wave()
+    with pytest.raises(PipelineError, match="lies outside the run"):
+        wave.integral(lambda i: wave["v"][i], t0, t1)
+
+
+def edged_clock(vdd=VDD, crossings=8):
+    """A clock crossing vdd/2 at every T, rising first, with its samples 0.1T before and 0.3T
+    after one crossing and 0.3T before and 0.1T after the next."""
+    level = vdd / 2
+    time, values = [0.0], [0.0]
+    for k in range(1, crossings + 1):
+        before, after = (0.1, 0.3) if k % 2 else (0.3, 0.1)
+        sign = 1 if k % 2 else -1
+        time += [(k - before) * T, (k + after) * T]
+        values += [level - sign * before * vdd, level + sign * after * vdd]
+    time.append((crossings + 0.5) * T)
+    values.append(values[-1])
+    return pipeline.Waveform(time, {"pc": values})
+
+
+def test_ramp_time_from_crossings_between_unequal_steps():
+    assert pipeline.ramp_time(edged_clock(), "pc", VDD) == pytest.approx(T, rel=1e-9)
+
+
+@pytest.mark.parametrize("k, rising", [(1, True), (2, False), (5, True), (6, False)])
+def test_crossing_between_unequal_steps(k, rising):
+    wave = edged_clock()
+    found = pipeline.crossing(wave, "pc", VDD / 2, (k - 0.5) * T, (k + 0.5) * T, rising)
+    assert found == pytest.approx(k * T, rel=1e-9)
+
+
+def test_crossing_in_the_other_direction_is_not_found():
+    with pytest.raises(PipelineError, match="does not cross"):
+        pipeline.crossing(edged_clock(), "pc", VDD / 2, 1.5 * T, 2.5 * T, rising=True)
+
+
+# judgement at the limits
+
+def flat(vectors, name, ramps, value):
+    for i in range(index(ramps) - 1, index(ramps) + 2):
+        vectors[name][i] = value
+
+
+def test_levels_exactly_at_the_thresholds_match(tmp_path):
+    """x2 holds item 5, a 1, at its peak 12T: HIGH on the true rail and LOW on the false one
+    still count as right."""
+    time, vectors = ierl_run()
+    flat(vectors, "x2", 12, pipeline.HIGH * VDD)
+    flat(vectors, "x2_n", 12, pipeline.LOW * VDD)
+    figures = post(tmp_path, (time, vectors))
+    assert figures["mismatch_list"] == []
+    assert figures["lowest_high_pct"] == pytest.approx(100 * pipeline.HIGH, rel=1e-12)
+
+
+def test_waveform_of_three_points_is_read(tmp_path):
+    path = write_wrdata(tmp_path / "pipeline.txt", [0.0, 1e-9, 2e-9], {"pc": [0.0, 1.0, 0.0]},
+                        ["pc"])
+    assert pipeline.read_wrdata(path, ["pc"]).time == [0.0, 1e-9, 2e-9]
+
+
+# the delay windows of stage 1
+
+def test_delay_of_an_item_that_ends_just_inside_the_run(tmp_path):
+    """Item 13 is a 1 and stage 1 returns it by 28T, so a run of 28.5T measures its delay."""
+    data = DATA + [0, 1]
+    figures = post(tmp_path, ierl_run(data=data, length=28.5))
+    assert sorted(figures["delays"]) == [1, 2, 5, 7, 8, 13]
+    assert figures["delays"][13] == pytest.approx(DELAY, abs=1e-15)
+
+
+def test_delay_of_an_item_past_the_end_of_the_run(tmp_path):
+    data = DATA + [0, 1]
+    figures = post(tmp_path, ierl_run(data=data, length=27.5))
+    assert sorted(figures["delays"]) == [1, 2, 5, 7, 8]
+
+
+def test_clock_edge_is_looked_for_only_in_the_first_ramp_time_of_the_item():
+    """PC late by 0.6T rises through VDD/2 at (2n + 1.1)T, past the evaluation of item n."""
+    time, vectors = ierl_run()
+    vectors["pc"] = [level("pc", t - 0.6 * T) for t in time]
+    wave = pipeline.Waveform(time, vectors)
+    with pytest.raises(PipelineError, match="pc does not cross"):
+        pipeline.ierl_figures(wave, VDD, (4, 22))
+
+
+def test_output_edge_is_looked_for_only_until_the_item_returns():
+    """X1 stays high from item 1 through item 2 and only rises again at 6.5T, after 6T."""
+    time, vectors = ierl_run()
+    x1 = vectors["x1"]
+    for i in range(index(3), index(6) + 1):
+        x1[i] = VDD
+    for i in range(index(6) + 1, index(7) + 1):
+        x1[i] = VDD if i == index(6.5) else 0.0
+    wave = pipeline.Waveform(time, vectors)
+    with pytest.raises(PipelineError, match="x1 does not cross"):
+        pipeline.ierl_figures(wave, VDD, (4, 22))
