@@ -1,5 +1,4 @@
-"""Pipeline of a power-clocked cell at the corners beyond sign-off, over T = 5 to 50 ns: the
-table of residuals and wrong outputs from which the CI tests take the worst T of each corner."""
+"""pipeline sweep beyond sign-off"""
 
 import argparse
 import datetime
@@ -52,7 +51,7 @@ def _run_name(netlist):
     return digest, commit
 
 
-def run(cell, netlist, corners, ramps_ns, folder, cadd_ff=0.0):
+def run(cell, netlist, corners, ramps_ns, folder, cadd_ff=0.0, jobs=None):
     """Every corner and ramp time, one ngspice run each, a line per finished run, with cadd_ff
     added at nodes A and B. A run that fails stops the sweep with its error after the others
     finish."""
@@ -67,20 +66,19 @@ def run(cell, netlist, corners, ramps_ns, folder, cadd_ff=0.0):
                                      Path(folder) / f"{corner}_{ramp:g}n_{cadd_ff:g}f",
                                      cadd=cadd_ff * 1e-15)
 
-    with ThreadPoolExecutor(cores()) as pool:
+    with ThreadPoolExecutor(jobs or cores()) as pool:
         futures = {pool.submit(one, case): case for case in cases}
-        for future in as_completed(futures):
+        for done, future in enumerate(as_completed(futures), 1):
             corner, ramp = futures[future]
+            head = f"sweep: {done}/{len(cases)} {corner} T = {ramp:g} ns{_at(cadd_ff)}"
             try:
                 figures = future.result()
             except (stagebench.BenchError, pipeline.PipelineError) as error:
                 errors.append(f"{corner} T = {ramp:g} ns: {error}")
-                print(f"sweep: {corner} T = {ramp:g} ns{_at(cadd_ff)}: failed: {error}",
-                      flush=True)
+                print(f"{head}: failed: {error}", flush=True)
                 continue
             results[(corner, ramp)] = figures
-            print(f"sweep: {corner} T = {ramp:g} ns{_at(cadd_ff)}: {figures['mismatches']} "
-                  f"wrong, residual "
+            print(f"{head}: {figures['mismatches']} wrong, residual "
                   f"{figures['residual_pct']:.2f}% at {_worst_output(figures)}, lowest high "
                   f"{figures['lowest_high_pct']:.2f}%", flush=True)
     if errors:
@@ -199,6 +197,16 @@ def _ramps(text):
     return values
 
 
+def _jobs(text):
+    try:
+        jobs = int(text)
+    except ValueError:
+        raise SweepError(f"--jobs: unreadable count {text!r}") from None
+    if jobs < 1:
+        raise SweepError(f"--jobs: {jobs} is not a count of simulations")
+    return jobs
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m andorcheck.sweep")
     parser.add_argument("cell")
@@ -208,8 +216,11 @@ def main(argv=None):
                         help="ramp times in ns")
     parser.add_argument("--out", help="table (default doc/sweeps/CELL.txt)")
     parser.add_argument("--folder", help="run folders (default build/sweep/CELL)")
+    parser.add_argument("--jobs", default=str(cores()),
+                        help="simulations at once (default: every core this process may use)")
     args = parser.parse_args(argv)
     try:
+        jobs = _jobs(args.jobs)
         if args.cell not in DECKS:
             raise SweepError(f"no pipeline bench for cell {args.cell!r}; known: "
                              f"{', '.join(DECKS)}")
@@ -222,7 +233,7 @@ def main(argv=None):
         if not netlist.is_file() or not netlist.stat().st_size:
             raise SweepError(f"{netlist}: missing or empty; make extract writes it")
         results = run(args.cell, netlist, corners, ramps,
-                      args.folder or f"build/sweep/{args.cell}")
+                      args.folder or f"build/sweep/{args.cell}", jobs=jobs)
         text = table_text(args.cell, netlist, results)
         out = Path(args.out or f"doc/sweeps/{args.cell}.txt")
         out.parent.mkdir(parents=True, exist_ok=True)

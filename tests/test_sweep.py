@@ -142,6 +142,8 @@ def command(*args):
     (["ierl_hv_buf", "--ramps", "5,x"], "--ramps: unreadable list"),
     (["ierl_hv_buf", "--ramps", "5,-1"], "--ramps: ramp times must be positive"),
     (["ierl_hv_buf", "--netlist", "tests/cases/no_such_netlist.spice"], "missing or empty"),
+    (["ierl_hv_buf", "--jobs", "0"], "--jobs: 0 is not a count of simulations"),
+    (["ierl_hv_buf", "--jobs", "all"], "--jobs: unreadable count 'all'"),
 ])
 def test_command_refuses(args, message, tmp_path):
     out = tmp_path / "table.txt"
@@ -168,5 +170,29 @@ def test_command_fails_when_a_run_fails(tmp_path):
                    "--ramps", "5", "--out", str(out), "--folder", str(tmp_path / "runs"))
     assert done.returncode == 1
     assert "1 of 1 runs failed" in done.stderr
-    assert "sweep: ff_3p60V_m40C T = 5 ns: failed" in done.stdout
+    assert "sweep: 1/1 ff_3p60V_m40C T = 5 ns: failed" in done.stdout
     assert not out.exists()
+
+
+def test_run_prints_each_finished_run_and_uses_the_jobs_given(monkeypatch, capsys, tmp_path):
+    pools = []
+
+    class Pool(sweep.ThreadPoolExecutor):
+        def __init__(self, workers):
+            pools.append(workers)
+            super().__init__(workers)
+
+    def own_corner(deck, netlist, process, vdd, temp, ramp, folder, cadd=0.0):
+        return {"mismatches": 0, "residual_pct": 1.0, "residual_rail": "x1", "residual_item": 2,
+                "lowest_high_pct": 99.0}
+
+    monkeypatch.setattr(sweep, "ThreadPoolExecutor", Pool)
+    monkeypatch.setattr(sweep.stagebench, "own_corner", own_corner)
+    corners = ("ff_3p60V_m40C", "fs_3p30V_25C")
+    results = sweep.run("ierl_hv_buf", tmp_path / "cell.spice", corners, (5, 10), tmp_path,
+                        jobs=3)
+    assert [(corner, ramp) for corner, ramp, _ in results] == [
+        ("ff_3p60V_m40C", 5), ("ff_3p60V_m40C", 10), ("fs_3p30V_25C", 5), ("fs_3p30V_25C", 10)]
+    assert pools == [3]
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split()[1] for line in lines] == ["1/4", "2/4", "3/4", "4/4"]
