@@ -1,5 +1,4 @@
-"""Own ngspice runs around the extracted ierl_hv_buf, as signoff command benches: the setup and
-hold search of a stage, and the device charges of one recovery."""
+"""stage constraints and recovery charges of ierl_hv_buf"""
 
 import argparse
 import os
@@ -81,7 +80,24 @@ def data_source(items, ramp, shift):
     return "vd d 0 pwl(" + " ".join(points) + ")"
 
 
-def run(deck, folder):
+def check_netlist(path):
+    """The netlist's text, refused when it holds no whole subcircuit of the cell."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"cannot read netlist {path}: {error}") from None
+    lines = text.splitlines()
+    start = next((number for number, line in enumerate(lines, 1)
+                  if re.match(rf"\.subckt\s+{CELL}\s", line + " ", re.I)), None)
+    if start is None:
+        raise BenchError(f"{path}: no .subckt {CELL}")
+    if not any(re.match(r"\.ends\b", line, re.I) for line in lines[start:]):
+        raise BenchError(f"{path}:{start}: .subckt {CELL} has no .ends, the netlist is cut short")
+    return text
+
+
+def run(deck, folder, netlist):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -91,14 +107,17 @@ def run(deck, folder):
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
                           capture_output=True, text=True)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice failed in {folder} (exit {done.returncode})")
+    output = done.stdout + done.stderr
+    (folder / "run.log").write_text(output)
+
     # a measure that finds no crossing is left to the caller, which asks only for the ones
     # that a working cell must give
-    for line in (done.stdout + done.stderr).splitlines():
-        if re.match(r"^\s*error", line, re.I) and not re.match(r"^\s*error: measure", line, re.I):
-            raise BenchError(f"ngspice in {folder}: {line.strip()}")
+    errors = [line.strip() for line in output.splitlines()
+              if re.match(r"\s*error", line, re.I)
+              and not re.match(r"\s*error: measure", line, re.I)]
+    if done.returncode != 0 or errors:
+        cause = errors[0] if errors else f"exit {done.returncode}"
+        raise BenchError(f"ngspice on {netlist} failed in {folder}/run.log: {cause}")
     return folder
 
 
@@ -140,7 +159,8 @@ def works(wave, vdd, ramp, items):
 
 
 def trial(setting, shift, count):
-    folder = run(search_deck(setting, shift), setting.folder / f"search{count:02d}")
+    folder = run(search_deck(setting, shift), setting.folder / f"search{count:02d}",
+                 setting.netlist)
     wave = pipeline.read_wrdata(folder / "stage.txt", ["pc", "pcn", "x1", "x1_n"])
     return works(wave, setting.vdd, setting.ramp, SEARCH_ITEMS)
 
@@ -162,10 +182,14 @@ def constraints(setting, trial=trial):
     and a shift of -T makes it leave before it."""
     ramp = setting.ramp
     count = [0]
+    total = 3 + 2 * SEARCH_STEPS
 
     def passes(shift):
         count[0] += 1
-        return trial(setting, shift, count[0])
+        verdict = trial(setting, shift, count[0])
+        print(f"stagebench: search {count[0]}/{total}, data shifted {shift:+.4g} s, "
+              f"{'works' if verdict else 'fails'}", flush=True)
+        return verdict
 
     if not passes(0.0):
         raise BenchError("the stage fails with the data of its own pipeline")
@@ -174,6 +198,7 @@ def constraints(setting, trial=trial):
             raise BenchError(f"the stage still works with the data shifted by {end:.3g} s")
     late = bisect_shift(passes, 0.0, ramp, SEARCH_STEPS)
     early = bisect_shift(passes, 0.0, -ramp, SEARCH_STEPS)
+
     # in the pipeline the input crosses 50% T/2 before and T/2 after PC starts to rise, so
     # the margins are the shifts that the stage survived, as a share of T
     return {"setup_ns": (ramp / 2 - late) * 1e9, "hold_ns": (ramp / 2 + early) * 1e9,
@@ -241,8 +266,11 @@ def flip_deck(setting, deck_text, probes):
 
 
 def flip(setting, deck_path):
-    netlist_text = setting.netlist.read_text()
-    probe_text, probes = probed_cell(netlist_text)
+    netlist_text = check_netlist(setting.netlist)
+    try:
+        probe_text, probes = probed_cell(netlist_text)
+    except BenchError as error:
+        raise BenchError(f"{setting.netlist}: {error}") from None
     folder = setting.folder / "flip"
     cells = folder.parent / "probed_cells.spice"
     setting.folder.mkdir(parents=True, exist_ok=True)
@@ -252,7 +280,10 @@ def flip(setting, deck_path):
                       f".include {setting.netlist}",
                       f".include {cells.resolve()}",
                       flip_deck(setting, Path(deck_path).read_text().split("\n", 1)[1], probes)])
-    run(deck, folder)
+
+    print(f"stagebench: flip, one run of the pipeline in {folder}", flush=True)
+    run(deck, folder, setting.netlist)
+    print("stagebench: flip run 1/1 done", flush=True)
     meas = pipeline.measures(folder / "run.log")
     names = [f"q_{role}_{kind}" for role in probes for kind in ("flip", "repeat")]
     missing = [name for name in names if name not in meas]
@@ -277,7 +308,8 @@ def own_corner(deck_path, netlist, process, vdd, temp, ramp, folder, cadd=0.0):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     netlist = Path(netlist)
     if not netlist.is_file():
-        raise BenchError(f"no extracted netlist {netlist}; run make characterise first")
+        raise BenchError(f"no extracted netlist {netlist}; run make extract first")
+    check_netlist(netlist)
     body = Path(deck_path).read_text().split("\n", 1)[1]
     body = re.sub(r"^\.end\s*$", "", body, flags=re.M)
     params = f".param vdd={vdd:g} tr={ramp:.6e} cadd={cadd:.6e}"
@@ -285,8 +317,8 @@ def own_corner(deck_path, netlist, process, vdd, temp, ramp, folder, cadd=0.0):
                       f".lib {kit}/libs.tech/ngspice/models/cornerMOShv.lib mos_{process}",
                       f".temp {temp:g}", ".option seed=1", params,
                       f".include {netlist.resolve()}", body, params, ".end", ""])
-    run(deck, folder)
-    return pipeline.post_ierl(folder, vdd)
+    run(deck, folder, netlist)
+    return pipeline.post_ierl(folder, vdd, deck_path)
 
 
 def main(argv=None):
@@ -297,7 +329,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         setting = Setting.from_environment()
-        figures = constraints(setting) if args.mode == "constraints" else flip(setting, args.deck)
+        if args.mode == "constraints":
+            check_netlist(setting.netlist)
+            figures = constraints(setting)
+        else:
+            figures = flip(setting, args.deck)
     except (BenchError, pipeline.PipelineError, OSError) as error:
         print(f"stagebench: {error}", file=sys.stderr)
         return 1

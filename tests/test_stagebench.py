@@ -62,7 +62,7 @@ def interval_trial(low, high, calls=None):
 
 
 @pytest.mark.parametrize("low, high", [(-0.3 * T, 0.4 * T), (-0.45 * T, 0.15 * T)])
-def test_constraints(tmp_path, low, high):
+def test_constraints(tmp_path, capsys, low, high):
     calls = []
     found = stagebench.constraints(setting(tmp_path), interval_trial(low, high, calls))
     setup = (T / 2 - high) * 1e9
@@ -75,6 +75,13 @@ def test_constraints(tmp_path, low, high):
     # margins are the survived shifts as a share of T, so they sit just inside the interval
     assert 0 <= 100 * high / T - found["setup_margin_pct"] < 100 * RESOLUTION / T
     assert 0 <= -100 * low / T - found["hold_margin_pct"] < 100 * RESOLUTION / T
+
+    # a line per finished run, which signoff must not take for a figure
+    lines = capsys.readouterr().out.splitlines()
+    total = found["search_runs"]
+    assert [line.split(",")[0] for line in lines] == [f"stagebench: search {k}/{total}"
+                                                      for k in range(1, total + 1)]
+    assert not any(re.match(r"\s*[A-Za-z_]\w*\s*=", line) for line in lines)
 
 
 @pytest.mark.parametrize("low, high, message", [
@@ -332,3 +339,68 @@ def test_search_run_covers_last_trough():
     stop = float(re.search(r"^\.tran \S+ (\S+)$", deck, re.M).group(1))
     last_trough = (2 * (len(stagebench.SEARCH_ITEMS) - 1) + 2) * setting.ramp
     assert stop >= last_trough + setting.ramp / 2
+
+
+# unreadable netlists and failed runs
+
+def truncated(tmp_path):
+    text = NETLIST.read_text()
+    path = tmp_path / "cut.spice"
+    path.write_text(text[:text.index(".ends")])
+    return path, text.splitlines().index(next(line for line in text.splitlines()
+                                               if line.startswith(".subckt ierl_hv_buf"))) + 1
+
+
+def test_check_netlist(tmp_path):
+    assert stagebench.check_netlist(NETLIST) == NETLIST.read_text()
+    path, line = truncated(tmp_path)
+    with pytest.raises(BenchError, match=rf"cut.spice:{line}: .subckt ierl_hv_buf has no .ends"):
+        stagebench.check_netlist(path)
+    other = tmp_path / "other.spice"
+    other.write_text(NETLIST.read_text().replace(".subckt ierl_hv_buf ", ".subckt hv_inv "))
+    with pytest.raises(BenchError, match="other.spice: no .subckt ierl_hv_buf"):
+        stagebench.check_netlist(other)
+    with pytest.raises(BenchError, match="cannot read netlist .*absent.spice"):
+        stagebench.check_netlist(tmp_path / "absent.spice")
+
+
+@pytest.mark.parametrize("mode", ["constraints", "flip"])
+def test_main_names_a_truncated_netlist(monkeypatch, capsys, tmp_path, mode):
+    path, line = truncated(tmp_path)
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    set_environment(monkeypatch, SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_HEADER=str(header),
+                    SIGNOFF_NETLIST=str(path))
+    assert stagebench.main([mode]) == 1
+    assert capsys.readouterr().err == (f"stagebench: {path}:{line}: .subckt ierl_hv_buf has no "
+                                       ".ends, the netlist is cut short\n")
+
+
+def test_failed_ngspice_run_names_netlist_and_cause(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* cell\n")
+    deck = f"* run\n.include {netlist}\nx1 a b nosuch\n.tran 1n 10n\n.end\n"
+    with pytest.raises(BenchError) as raised:
+        stagebench.run(deck, tmp_path / "search01", netlist)
+    message = str(raised.value)
+    assert message.startswith(f"ngspice on {netlist} failed in {tmp_path}/search01/run.log: ")
+    assert message.endswith("Error: unknown subckt: x1 a b nosuch")
+    assert "\n" not in message
+
+
+def test_flip_prints_its_run(monkeypatch, capsys, tmp_path):
+    def run(deck, folder, netlist):
+        folder.mkdir(parents=True)
+        charges = (("n4", 30), ("n10", 30), ("n2", 5))
+        (folder / "run.log").write_text("".join(f"q_{role}_{kind} = {value}e-15\n"
+                                                for role, value in charges
+                                                for kind in ("flip", "repeat")))
+        return folder
+
+    monkeypatch.setattr(stagebench, "run", run)
+    test_setting = Setting(tmp_path, tmp_path / "header.sp", NETLIST, VDD, T)
+    figures = stagebench.flip(test_setting, DECK)
+    assert figures["chain_difference_fc"] == pytest.approx(0)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1] == "stagebench: flip run 1/1 done"
+    assert not any(re.match(r"\s*[A-Za-z_]\w*\s*=", line) for line in lines)
