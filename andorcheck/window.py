@@ -1,18 +1,22 @@
-"""Window of node capacitance in which ierl_hv_buf works, swept on its extracted netlist.
-The pipeline bench adds cadd at nodes NA and NB of every stage, so the drawn cell sits at 0."""
+"""node capacitance window of ierl_hv_buf"""
 
 import argparse
 import csv
 import math
 import re
+import shutil
 import subprocess
 import sys
+import time
 import tomllib
 from pathlib import Path
+
+from .characterise import cores
 
 BENCH = "pipeline"
 RAMPS = ("5n", "20n", "50n")
 STEP_FF = 0.25
+POLL_S = 2.0
 
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -28,12 +32,16 @@ def number(text):
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
+def _read_toml(path, what=""):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise WindowError(f"cannot read {path}{what}: {error}") from None
+
+
 def limits(config):
     """Binding rows of the bench, as figure name and its bounds."""
-    try:
-        table = tomllib.loads(Path(config).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise WindowError(f"cannot read {config}: {error}") from None
+    table = _read_toml(config)
     found = {}
     for row in table.get("spec", []):
         figure = row.get("figure", "")
@@ -43,6 +51,49 @@ def limits(config):
     if not found:
         raise WindowError(f"{config} has no binding row on the {BENCH} bench")
     return found
+
+
+def corner_names(config):
+    """Names of the [[corner]] tables of the configuration and of the files it includes."""
+    names, files, todo = [], [], [Path(config)]
+    while todo:
+        path = todo.pop(0)
+        if path in files:
+            continue
+        files.append(path)
+        table = _read_toml(path, "" if path == Path(config) else f", included by {config}")
+        for corner in table.get("corner", []):
+            if corner.get("name") and corner["name"] not in names:
+                names.append(corner["name"])
+        include = table.get("include", [])
+        todo += [Path(name) for name in ([include] if isinstance(include, str) else include)]
+    return names, files
+
+
+def check_corners(config, corners):
+    known, files = corner_names(config)
+    for corner in corners:
+        if corner not in known:
+            raise WindowError(f"--corners: no [[corner]] named {corner!r} in "
+                              f"{' or '.join(map(str, files))}; there are {', '.join(known)}")
+
+
+def sweep_steps(low, high):
+    """Steps of STEP_FF from low to high, both included."""
+    if not (math.isfinite(low) and math.isfinite(high)):
+        raise WindowError(f"--low {low} and --high {high} must be finite")
+    if not low < high:
+        raise WindowError(f"--low {low:g} fF must be below --high {high:g} fF")
+    count = round((high - low) / STEP_FF)
+    if abs(low + count * STEP_FF - high) > 1e-9:
+        raise WindowError(f"--high {high:g} fF is not --low {low:g} fF plus whole steps of "
+                          f"{STEP_FF:g} fF")
+    return [round(low + i * STEP_FF, 6) for i in range(count + 1)]
+
+
+def cadd_word(step):
+    """step in fF as signoff sim's --at word, to the 1e-6 fF to which parse_where rounds."""
+    return f"{round(step, 6) + 0.0:.6f}".rstrip("0").rstrip(".") + "f"
 
 
 def parse_where(text):
@@ -133,7 +184,7 @@ def five_corner_window(result, edge_passes):
     return steps[low], steps[high]
 
 
-def beyond_passes(netlist, folder):
+def beyond_passes(netlist, folder, jobs=None):
     """edge_passes for five_corner_window: every output right and every residual within the
     limit at ff, sf and fs over the sweep's ramp times, one result kept for each step."""
     from . import sweep as ramp_sweep
@@ -146,7 +197,7 @@ def beyond_passes(netlist, folder):
             # no capacitance at low voltage, gives no verdict, so the step does not pass
             try:
                 runs = ramp_sweep.run("ierl_hv_buf", netlist, tuple(ramp_sweep.CORNERS),
-                                      ramp_sweep.RAMPS_NS, folder, cadd_ff=step)
+                                      ramp_sweep.RAMPS_NS, folder, cadd_ff=step, jobs=jobs)
                 kept[step] = all(figures["mismatches"] == 0
                                  and figures["residual_pct"] <= ramp_sweep.RESIDUAL_LIMIT_PCT
                                  for _, _, figures in runs)
@@ -161,20 +212,123 @@ def beyond_passes(netlist, folder):
     return passes
 
 
-def sweep(config, corners, steps, folder):
-    values_path = Path(folder) / "spec" / "values.csv"
-    cadd = ",".join(f"{step:g}f" for step in steps)
-    found = {}
+def finished_runs(folder, since):
+    """Run folders of signoff sim, made since the time given in ns, whose run is over: the post
+    has printed, or ngspice stopped."""
+    done = []
+    for run in sorted(Path(folder).glob("*/")):
+        post, log = run / "post.log", run / "run.log"
+
+        # signoff empties its folder as it starts, so a folder may go while it is read
+        try:
+            if run.stat().st_mtime_ns < since:
+                continue
+            if post.is_file() and post.stat().st_size:
+                done.append(run.name)
+            elif log.is_file() and re.search(r"simulation\(s\) aborted|fatal error",
+                                             log.read_text(errors="replace")):
+                done.append(run.name)
+        except OSError:
+            continue
+    return done
+
+
+def signoff_sim(command, runs, log, progress):
+    """Runs signoff sim with its output in log. It prints nothing until every run is over, so
+    progress is called for each run folder as its run finishes."""
+    seen = set()
+
+    def report(names):
+        for name in names:
+            if name not in seen:
+                seen.add(name)
+                progress(name)
+
+    try:
+        stream = open(log, "w")
+    except OSError as error:
+        raise WindowError(f"cannot write {log}: {error.strerror}") from None
+
+    # file times come from a coarser clock than time.time_ns, so a second is allowed
+    since = time.time_ns() - 10 ** 9
+    with stream:
+        try:
+            process = subprocess.Popen(command, stdout=stream, stderr=subprocess.STDOUT,
+                                       stdin=subprocess.DEVNULL)
+        except OSError as error:
+            raise WindowError(f"signoff sim did not start: {error}") from None
+        try:
+            while process.poll() is None:
+                time.sleep(POLL_S)
+                report(finished_runs(runs, since))
+        finally:
+            if process.poll() is None:
+                process.terminate()
+                process.wait()
+    report(sorted(run.name for run in Path(runs).glob("*/") if run.stat().st_mtime_ns >= since))
+    return process.returncode, Path(log).read_text(errors="replace")
+
+
+def said(output):
+    """signoff's own error line, or else its last line."""
+    lines = [line.strip() for line in output.splitlines() if line.strip()]
+    errors = [line for line in lines if line.startswith("SIGNOFF ERROR")]
+    return (errors or lines or ["no output"])[-1]
+
+
+def ramps_ns():
+    return [round(number(ramp) * 1e9, 6) for ramp in RAMPS]
+
+
+def sweep(config, corners, steps, folder, jobs=1):
+    folder = Path(folder)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise WindowError(f"cannot make {folder}: {error.strerror}") from None
+    cadd = ",".join(cadd_word(step) for step in steps)
     rows = limits(config)
+    ramps = ramps_ns()
+    total = len(corners) * len(steps) * len(RAMPS)
+    found, done = {}, [0]
+
+    def progress(name):
+        done[0] += 1
+        print(f"window: {done[0]}/{total} runs, {name}", flush=True)
+
     for corner in corners:
+        out = folder / corner
+        values_path = out / "spec" / "values.csv"
+        log = folder / f"{corner}.log"
         command = ["signoff", "sim", str(config), BENCH, "--corner", corner,
-                   "--at", f"cadd={cadd}", "--at", "tr=" + ",".join(RAMPS)]
+                   "--at", f"cadd={cadd}", "--at", "tr=" + ",".join(RAMPS),
+                   "-j", str(jobs), "--out", str(out)]
         print(" ".join(command), flush=True)
-        # signoff sim exits non-zero when a step misses a row, which is what the sweep is
-        # looking for, so only the values file decides
-        done = subprocess.run(command, capture_output=True, text=True)
-        (Path(folder) / f"sweep.{corner}.log").write_text(done.stdout + done.stderr)
-        found.update(read_values(values_path, rows))
+
+        # signoff empties its folder only once it has read the configuration, so a refused
+        # configuration would leave the values of an earlier run in place
+        values_path.unlink(missing_ok=True)
+        code, output = signoff_sim(command, out / "spec" / BENCH, log, progress)
+
+        # signoff sim exits with 1 when a step misses a row, which is what the sweep looks
+        # for, and with 2 when it cannot run at all
+        if code not in (0, 1):
+            raise WindowError(f"signoff sim {config} at {corner} exited with {code}: "
+                              f"{said(output)}; see {log}")
+        if not values_path.is_file():
+            raise WindowError(f"signoff sim {config} at {corner} wrote no {values_path} "
+                              f"(exit {code}): {said(output)}; see {log}")
+        values = read_values(values_path, rows)
+        for step in steps:
+            for ramp, word in zip(ramps, RAMPS):
+                missing = [row for row in rows if (row, corner, step, ramp) not in values]
+                if missing:
+                    label = f"{BENCH} {corner} cadd={cadd_word(step)} tr={word}:"
+                    line = next((line for line in output.splitlines()
+                                 if line.startswith(label)), said(output))
+                    raise WindowError(f"{values_path} has no {missing[0]} at {corner}, cadd "
+                                      f"{step:g} fF, T {word}: {line.strip()}")
+        found.update(values)
     return rows, found
 
 
@@ -193,28 +347,48 @@ def table(values, result, corners, steps, ramps, residual_row, match_row):
     return "\n".join(lines)
 
 
+def _value(option, text, kind=float):
+    try:
+        return kind(text)
+    except ValueError:
+        raise WindowError(f"{option}: unreadable value {text!r}") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m andorcheck.window")
     parser.add_argument("--config", default="signoff/andorcheck.toml")
     parser.add_argument("--corners", default="tt_3p30V_25C,ss_3p00V_125C")
+
     # with the gate capacitors of 1.0 by 0.68 um, -1.0 fF brought the total capacitance of NA
     # near zero at low voltage, where the gate capacitor is depleted, and ngspice stopped at ss
     # with a time step too small; the capacitors of 1.0 by 0.8 um hold about 0.5 fF more
-    parser.add_argument("--low", type=float, default=-1.25, help="first step in fF")
-    parser.add_argument("--high", type=float, default=1.25, help="last step in fF")
-    parser.add_argument("--folder", default="build/signoff/andorcheck.sim.pipeline")
+    parser.add_argument("--low", default="-1.25", help="first step in fF")
+    parser.add_argument("--high", default="1.25", help="last step in fF")
+    parser.add_argument("--folder", default="build/window",
+                        help="signoff sim folders, one for each corner, and the runs beyond "
+                             "sign-off")
     parser.add_argument("--netlist", default="build/extracted/ierl_hv_buf.spice",
                         help="extracted cell for the runs beyond sign-off")
     parser.add_argument("--signed-off-only", action="store_true",
                         help="leave out the edges at ff, sf and fs")
+    parser.add_argument("--jobs", default=str(cores()),
+                        help="simulations at once (default: every core this process may use)")
     args = parser.parse_args(argv)
-    count = round((args.high - args.low) / STEP_FF)
-    steps = [round(args.low + i * STEP_FF, 6) for i in range(count + 1)]
-    corners = args.corners.split(",")
-    ramps = [number(ramp) * 1e9 for ramp in RAMPS]
-    ramps = [round(ramp, 6) for ramp in ramps]
     try:
-        rows, values = sweep(args.config, corners, steps, args.folder)
+        steps = sweep_steps(_value("--low", args.low), _value("--high", args.high))
+        jobs = _value("--jobs", args.jobs, int)
+        if jobs < 1:
+            raise WindowError(f"--jobs: {jobs} is not a count of simulations")
+        limits(args.config)
+        corners = args.corners.split(",")
+        check_corners(args.config, corners)
+        if not args.signed_off_only and not Path(args.netlist).is_file():
+            raise WindowError(f"no extracted netlist {args.netlist}; make extract writes it")
+        if shutil.which("signoff") is None:
+            raise WindowError("signoff is not on PATH")
+
+        rows, values = sweep(args.config, corners, steps, args.folder, jobs)
+        ramps = ramps_ns()
         result = verdicts(values, rows, corners, steps, ramps)
         print(table(values, result, corners, steps, ramps, "pipeline_residual", "pipeline_match"))
         least, greatest = window(result)
@@ -223,13 +397,11 @@ def main(argv=None):
         if args.signed_off_only:
             print("window: the edges were not run at ff, sf and fs (--signed-off-only)")
         else:
-            if not Path(args.netlist).is_file():
-                raise WindowError(f"no extracted netlist {args.netlist}")
             least, greatest = five_corner_window(
-                result, beyond_passes(args.netlist, Path(args.folder) / "beyond"))
+                result, beyond_passes(args.netlist, Path(args.folder) / "beyond", jobs))
             print(f"window: {least:+.2f} to {greatest:+.2f} fF around the drawn cell at "
                   f"five corners, middle {(least + greatest) / 2:+.3f} fF")
-    except ValueError as error:
+    except (ValueError, OSError) as error:
         # WindowError, or the SweepError of a run beyond sign-off that failed
         print(f"window: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,17 @@
+import json
+import os
+import shutil
+import sys
+from pathlib import Path
+
 import pytest
 
 from andorcheck import window
+from andorcheck.characterise import cores
 from andorcheck.window import WindowError
+
+ROOT = Path(__file__).resolve().parents[1]
+STAND_IN = ROOT / "tests" / "cases" / "signoff_stand_in.py"
 
 CONFIG = """
 [[bench]]
@@ -289,15 +299,219 @@ def test_five_corner_window_without_a_passing_step():
 def test_beyond_passes_counts_a_failed_run_as_failing(monkeypatch, tmp_path, capsys):
     from andorcheck import sweep
 
-    def run(cell, netlist, corners, ramps, folder, cadd_ff=0.0):
+    def run(cell, netlist, corners, ramps, folder, cadd_ff=0.0, jobs=None):
+        assert jobs == 3
         if cadd_ff < 0:
             raise sweep.SweepError("1 of 30 runs failed, first: time step too small")
         return [(corner, ramp, {"mismatches": 0, "residual_pct": 9.99 if cadd_ff else 10.01})
                 for corner in corners for ramp in ramps]
 
     monkeypatch.setattr(sweep, "run", run)
-    passes = window.beyond_passes(tmp_path / "cell.spice", tmp_path)
+    passes = window.beyond_passes(tmp_path / "cell.spice", tmp_path, 3)
     assert passes(-0.25) is False
     assert "time step too small" in capsys.readouterr().out
     assert passes(0.25) is True
     assert passes(0.0) is False
+
+
+# steps, columns and table
+
+def test_steps_of_the_default_sweep():
+    assert window.sweep_steps(-1.25, 1.25) == [-1.25, -1.0, -0.75, -0.5, -0.25, 0.0, 0.25, 0.5,
+                                                0.75, 1.0, 1.25]
+    assert window.sweep_steps(0.5, 0.75) == [0.5, 0.75]
+
+
+@pytest.mark.parametrize("low, high, message", [
+    (1.0, -1.0, "--low 1 fF must be below --high -1 fF"),
+    (0.25, 0.25, "--low 0.25 fF must be below --high 0.25 fF"),
+    (-1.0, 1.1, "--high 1.1 fF is not --low -1 fF plus whole steps of 0.25 fF"),
+    (float("nan"), 1.0, "must be finite"),
+    (-1.0, float("inf"), "must be finite"),
+])
+def test_steps_refused(low, high, message):
+    with pytest.raises(WindowError, match=message):
+        window.sweep_steps(low, high)
+
+
+@pytest.mark.parametrize("low", [-1.25, -0.3333333, 0.1234567, 0.0000004, 1.234567])
+def test_steps_come_back_from_signoff_unchanged(low):
+    """Each step goes to signoff sim as an --at word and comes back in values.csv."""
+    steps = window.sweep_steps(low, low + 0.5)
+    assert [window.parse_where(f"tt cadd={window.cadd_word(step)} tr=5n")[1]
+            for step in steps] == steps
+
+
+def test_read_values_with_exactly_the_three_columns(tmp_path):
+    path = write(tmp_path, "values.csv", "row,where,value\n"
+                 "pipeline_residual,tt cadd=0f tr=5n,4.5\n")
+    assert window.read_values(path, BOUNDS) == {("pipeline_residual", "tt", 0.0, 5.0): 4.5}
+
+
+def test_table_text():
+    values = {}
+    for step, residual, wrong in ((-0.25, 12.345, 0.0), (0.0, 1.5, 0.0), (0.25, 3.0, 2.0)):
+        for corner in CORNERS:
+            for ramp in RAMPS:
+                values[("pipeline_residual", corner, step, ramp)] = residual
+                values[("pipeline_match", corner, step, ramp)] = wrong
+    result = {-0.25: False, 0.0: True, 0.25: False}
+    text = window.table(values, result, CORNERS, STEPS, RAMPS, "pipeline_residual",
+                        "pipeline_match")
+    assert text.splitlines() == [
+        "| cadd (fF) | tt_3p30V_25C 5 ns | tt_3p30V_25C 20 ns | ss_3p00V_125C 5 ns "
+        "| ss_3p00V_125C 20 ns | result |",
+        "|---|---|---|---|---|---|",
+        "| -0.25 | 12.35 | 12.35 | 12.35 | 12.35 | fails |",
+        "| +0.00 | 1.50 | 1.50 | 1.50 | 1.50 | works |",
+        "| +0.25 | 3.00 (2 wrong) | 3.00 (2 wrong) | 3.00 (2 wrong) | 3.00 (2 wrong) | fails |",
+    ]
+
+
+# command line over a stand-in for signoff sim
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    """A project folder with the sign-off configuration and a signoff on PATH that runs
+    tests/cases/signoff_stand_in.py, which records its arguments."""
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    script = bin_folder / "signoff"
+    script.write_text(f'#!/bin/sh\nexec {sys.executable} {STAND_IN} "$@"\n')
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    root = tmp_path / "project"
+    (root / "signoff").mkdir(parents=True)
+    for name in ("andorcheck.toml", "andorcheck.limits.toml"):
+        shutil.copy(ROOT / "signoff" / name, root / "signoff" / name)
+    monkeypatch.chdir(root)
+    monkeypatch.setattr(window, "POLL_S", 0.01, raising=False)
+    calls = tmp_path / "calls.jsonl"
+    monkeypatch.setenv("STAND_IN_ARGS", str(calls))
+    monkeypatch.delenv("STAND_IN_MODE", raising=False)
+    return root, calls
+
+
+def command(capsys, *args):
+    code = window.main(list(args))
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def calls_of(path):
+    return [json.loads(line) for line in path.read_text().splitlines()] if path.exists() else []
+
+
+def refused(code, out, err, message):
+    assert code == 1
+    assert err.count("\n") == 1 and err.startswith("window: ") and message in err, err
+    assert "Traceback" not in out + err
+
+
+def test_window_over_stand_in(project, capsys):
+    """The stand-in exits 1, as signoff sim does when the outer steps miss a row, and the
+    window is still judged from the values it wrote."""
+    _, calls = project
+    code, out, err = command(capsys, "--signed-off-only")
+    assert code == 0, err
+    assert ("window: -0.50 to +0.50 fF around the drawn cell at tt_3p30V_25C, ss_3p00V_125C, "
+            "middle +0.000 fF") in out
+    assert "| +1.25 | 20.00 (3 wrong) |" in out
+    made = calls_of(calls)
+    assert [call[call.index("--corner") + 1] for call in made] == ["tt_3p30V_25C",
+                                                                   "ss_3p00V_125C"]
+    for call in made:
+        assert call[:3] == ["sim", "signoff/andorcheck.toml", "pipeline"]
+        assert "cadd=-1.25f,-1f,-0.75f,-0.5f,-0.25f,0f,0.25f,0.5f,0.75f,1f,1.25f" in call
+        assert "tr=5n,20n,50n" in call
+        assert call[call.index("-j") + 1] == str(cores())
+    assert [call[call.index("--out") + 1] for call in made] == [
+        "build/window/tt_3p30V_25C", "build/window/ss_3p00V_125C"]
+
+
+def test_window_prints_each_finished_run(project, capsys, monkeypatch):
+    monkeypatch.setenv("STAND_IN_DELAY", "0.02")
+    code, out, _ = command(capsys, "--signed-off-only", "--corners", "ss_3p00V_125C",
+                           "--low", "-0.75", "--high", "0.75")
+    assert code == 0
+    progress = [line.split(",")[0] for line in out.splitlines() if " runs, " in line]
+    assert progress == [f"window: {k}/21 runs" for k in range(1, 22)]
+    assert "window: 21/21 runs, ss_3p00V_125C_cadd_0.75f_tr_50n" in out
+
+
+def test_window_passes_jobs(project, capsys):
+    _, calls = project
+    code, _, _ = command(capsys, "--signed-off-only", "--jobs", "3")
+    assert code == 0
+    assert all(call[call.index("-j") + 1] == "3" for call in calls_of(calls))
+
+
+def test_refused_configuration_does_not_read_earlier_values(project, capsys):
+    root, _ = project
+    assert command(capsys, "--signed-off-only", "--corners", "ss_3p00V_125C")[0] == 0
+    config = root / "signoff" / "bogus.toml"
+    config.write_text((root / "signoff" / "andorcheck.toml").read_text() + "bogus_key = 1\n")
+    code, out, err = command(capsys, "--signed-off-only", "--corners", "ss_3p00V_125C",
+                             "--config", str(config))
+    refused(code, out, err, f"signoff sim {config} at ss_3p00V_125C exited with 2: "
+                            "SIGNOFF ERROR: unknown setting bogus_key")
+    assert "window: -0.50" not in out
+
+
+def test_failed_run_quotes_signoff(project, capsys, monkeypatch):
+    monkeypatch.setenv("STAND_IN_MODE", "fault")
+    code, out, err = command(capsys, "--signed-off-only", "--corners", "ss_3p00V_125C")
+    refused(code, out, err, "has no pipeline_match at ss_3p00V_125C, cadd -1.25 fF, T 5n: "
+                            "pipeline ss_3p00V_125C cadd=-1.25f tr=5n: ngspice: doAnalyses: "
+                            "TRAN:  Timestep too small")
+
+
+def test_signoff_that_writes_no_values_fails(project, capsys, monkeypatch):
+    root, _ = project
+    assert command(capsys, "--signed-off-only", "--corners", "ss_3p00V_125C")[0] == 0
+    monkeypatch.setenv("STAND_IN_MODE", "silent")
+    code, out, err = command(capsys, "--signed-off-only", "--corners", "ss_3p00V_125C")
+    refused(code, out, err, "signoff sim signoff/andorcheck.toml at ss_3p00V_125C wrote no "
+                            "build/window/ss_3p00V_125C/spec/values.csv (exit 0)")
+
+
+@pytest.mark.parametrize("args, message", [
+    (["--low", "1", "--high", "-1"], "--low 1 fF must be below --high -1 fF"),
+    (["--corners", "nocorner"], "--corners: no [[corner]] named 'nocorner' in "
+                                "signoff/andorcheck.toml or signoff/andorcheck.limits.toml; "
+                                "there are tt_3p30V_25C, ss_3p00V_125C"),
+    (["--corners", "nocorner", "--low", "1", "--high", "-1"], "--low 1 fF must be below"),
+    (["--corners", "tt_3p30V_25C,"], "--corners: no [[corner]] named ''"),
+    (["--low", "x"], "--low: unreadable value 'x'"),
+    (["--high", "1.1"], "--high 1.1 fF is not --low -1.25 fF plus whole steps"),
+    (["--jobs", "0"], "--jobs: 0 is not a count of simulations"),
+    (["--jobs", "two"], "--jobs: unreadable value 'two'"),
+    (["--config", "signoff/absent.toml"], "cannot read signoff/absent.toml"),
+])
+def test_command_line_refused_before_any_run(project, capsys, args, message):
+    _, calls = project
+    code, out, err = command(capsys, "--signed-off-only", *args)
+    refused(code, out, err, message)
+    assert calls_of(calls) == []
+
+
+def test_missing_include_is_named(project, capsys):
+    root, calls = project
+    (root / "signoff" / "andorcheck.limits.toml").unlink()
+    code, out, err = command(capsys, "--signed-off-only")
+    refused(code, out, err, "cannot read signoff/andorcheck.limits.toml, included by "
+                            "signoff/andorcheck.toml")
+    assert calls_of(calls) == []
+
+
+def test_missing_netlist_is_found_before_the_sweep(project, capsys):
+    _, calls = project
+    code, out, err = command(capsys, "--netlist", "build/extracted/absent.spice")
+    refused(code, out, err, "no extracted netlist build/extracted/absent.spice")
+    assert calls_of(calls) == []
+
+
+def test_signoff_not_on_path(project, capsys, monkeypatch):
+    monkeypatch.setenv("PATH", "/nonexistent")
+    code, out, err = command(capsys, "--signed-off-only")
+    refused(code, out, err, "signoff is not on PATH")
