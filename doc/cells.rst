@@ -339,7 +339,7 @@ judges the waveform.
      - from PC to X of stage 1 at VDD/2, the greatest over the items that are a 1
      - stretch
    * - energy_fj
-     - energy drawn from PC and PCN from 4T to 22T (clock periods 2 to 10), per stage and
+     - energy drawn from PC and PCN from 4T to 22T (nine clock periods), per stage and
        period
      - stretch
    * - vss_share_pct
