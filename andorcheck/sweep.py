@@ -237,7 +237,11 @@ def main(argv=None):
         text = table_text(args.cell, netlist, results)
         out = Path(args.out or f"doc/sweeps/{args.cell}.txt")
         out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(text)
+
+        # the earlier table stays whole until the new one is written out
+        partial = out.with_name(out.name + ".partial")
+        partial.write_text(text)
+        partial.replace(out)
     except (SweepError, OSError) as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1

@@ -196,3 +196,24 @@ def test_run_prints_each_finished_run_and_uses_the_jobs_given(monkeypatch, capsy
     assert pools == [3]
     lines = capsys.readouterr().out.splitlines()
     assert [line.split()[1] for line in lines] == ["1/4", "2/4", "3/4", "4/4"]
+
+
+def test_table_that_cannot_be_written_keeps_the_earlier_one(monkeypatch, capsys, tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* cell\n")
+    out = tmp_path / "table.txt"
+    out.write_text("earlier\n")
+    figures = {"mismatches": 0, "residual_pct": 1.0, "residual_rail": "x1", "residual_item": 2,
+               "lowest_high_pct": 99.0}
+    monkeypatch.setattr(sweep, "run", lambda cell, netlist, corners, ramps, folder, jobs:
+                        [(corner, ramp, figures) for corner in corners for ramp in ramps])
+    write_text = Path.write_text
+
+    def half_written(path, text):
+        write_text(path, text[:len(text) // 2])
+        raise OSError(28, "No space left on device")
+
+    monkeypatch.setattr(Path, "write_text", half_written)
+    assert sweep.main(["ierl_hv_buf", "--netlist", str(netlist), "--out", str(out)]) == 1
+    assert "No space left on device" in capsys.readouterr().err
+    assert out.read_text() == "earlier\n"
