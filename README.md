@@ -58,8 +58,11 @@ ngspice reads the kit's `.spiceinit` by that name.
 
 Each command refuses a missing, empty or garbled input with one line that names the file and
 the line or key, and exits non-zero. A command that fails leaves the results of its last good
-run in place. Every step that runs ngspice or the kit's DRC for longer than a few seconds
-prints a line for each finished run, with the runs done and the total.
+run in place. Every step of ours that runs ngspice or the kit's DRC prints a line for each
+finished run, with the runs done and the total. `signoff run` prints a line for each finished
+check only, so its spec check stays silent until all of its benches are done. The command
+benches that it starts (`andorcheck.stagebench`) write their progress to `command.log` in their
+run folders under `build/signoff/`.
 
 CI runs `.ci/run`, which installs what it needs, calls `make test`, and prints `signoff/pending`
 and `tests/known_misses`.
