@@ -59,7 +59,7 @@ signoff: characterise
 	signoff run $(CONFIG)
 
 test: rowcheck decks characterise
-	JOBS=$(JOBS) $(PYTHON) -m pytest -q tests
+	JOBS=$(JOBS) $(PYTHON) -m pytest -q --durations=15 tests
 	$(MAKE) study
 	signoff run $(CONFIG)
 
