@@ -55,9 +55,9 @@ def limits(config):
 
 def corner_names(config):
     """Names of the [[corner]] tables of the configuration and of the files it includes."""
-    names, files, todo = [], [], [Path(config)]
-    while todo:
-        path = todo.pop(0)
+    names, files, unread = [], [], [Path(config)]
+    while unread:
+        path = unread.pop(0)
         if path in files:
             continue
         files.append(path)
@@ -66,7 +66,7 @@ def corner_names(config):
             if corner.get("name") and corner["name"] not in names:
                 names.append(corner["name"])
         include = table.get("include", [])
-        todo += [Path(name) for name in ([include] if isinstance(include, str) else include)]
+        unread += [Path(name) for name in ([include] if isinstance(include, str) else include)]
     return names, files
 
 
