@@ -167,6 +167,86 @@ corner tests add one run at ff and 30 ns. pytest grew from 578 s at commit 74c55
 sim`` and 60 beyond sign-off, ``make window``) run outside CI. The run stays at 37 minutes of the
 60 allowed, under the 45 planned.
 
+Tools under bad input
+---------------------
+
+The clean-clone ``.ci/run`` of commit 177186a, in which the project's tools refuse bad input and
+print a line per finished run, took 2073 s held to two cores by ``taskset -c 0,1`` with an empty
+HOME (2 s install, 2071 s ``make test``), and ended in SIGNOFF OPEN with routed, logic and arcs
+open on their pending rows. A second clean-clone ``.ci/run`` of the same commit used cores 2 to 7
+for the first 1301 s of it, so the two runs shared the machine's memory and disks. The figures
+are those that the run printed, and the ngspice core-seconds are the sums, over the run folders,
+of the time from the deck's writing to the log's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part of ``make test``
+     - 2 cores
+     - tool runs
+   * - characterise, tt_3p30V_25C
+     - 331 s
+     - 251 ngspice runs, 222 of them for ierl_hv_buf
+   * - characterise, ss_3p00V_125C
+     - 326 s
+     - 251 ngspice runs
+   * - pytest (1178 tests and 1 known miss)
+     - 885 s
+     - the slowest are listed below
+   * - ``make study`` (9 placements, kit DRC)
+     - 131 s for the DRC runs
+     - 9 kit DRC runs
+   * - ``signoff run``, spec, arcs, drc, abutment and logic checks
+     - 377 s, 108 s, 51 s, 43 s and 37 s as printed
+     - inside ``signoff``, not counted
+
+The spec check took 377 s against 507 s at commit 957c052 (section Clears of ierl_hv_buf),
+mostly because the pipeline bench now ends its control block with ``quit``. ngspice in batch mode otherwise runs the transient a second
+time after the control block, since the deck holds ``.meas`` lines. One pipeline run at tt and
+T = 20 ns, taken from that run's folder and held to one core, took 34.7 s without ``quit`` and
+16.5 s with it, and wrote the same waveform file and the same measures. The flip bench reuses
+the deck and gains the same. The post-processing of one pipeline run takes a further 16 s, the
+time between the run's log and its ``post.log``.
+
+A second pytest run of the same clone with ``--durations=0``, held to the same two cores with
+``JOBS=2`` and nothing else running, took 933 s. The tests of ierl_hv_buf took 881 s of it:
+``tests/test_clocked_crosscheck.py`` 487 s (285 s of them the demonstration that 0.2 ns edges of
+PC lose items), ``tests/test_clocked_chain.py`` 243 s, ``tests/test_corners.py`` 131 s and
+``tests/test_clears.py`` 20 s. ``make test`` now prints the 15 slowest tests of every run.
+
+.. list-table:: Core-seconds of ierl_hv_buf, commit 177186a, 2 cores
+   :header-rows: 1
+
+   * - part
+     - core-seconds
+     - runs
+   * - characterisation at both corners
+     - 1,190
+     - 444 ngspice runs
+   * - its tests
+     - about 1,090 (881 s of wall time, of which the corner pipelines and the constraint
+       cross-check run two at a time)
+     - not counted
+   * - spec benches (pipeline 180, flip 109, setup and hold search 396, hv_inv chain 10)
+     - 695
+     - 96 ngspice runs
+   * - ``signoff``'s arcs and logic runs of the cell
+     - about 110
+     - 10 ngspice decks
+   * - total
+     - about 3,090, or 26 minutes of the 2-core run
+     -
+
+The rest of the run, the static cells, the study, the drawn checks of ``signoff`` and the
+tests that do not simulate, took about 530 s. The projection of the specification's library
+counts six power-clocked cells (ierl_hv_buf, heerl_hv_buf, erl_hv_aoi21, pal2n_hv_inv,
+erl_hv_oai21 and erl_hv_nand4) and the block's 6 minutes of the plan. At today's 3,090
+core-seconds a cell it comes to 530 s + 6 × 1,545 s + 360 s, about 169 minutes on 2 cores, and
+at the planned 600 core-seconds a cell to 45 minutes. The measured run stays at 35 minutes, under
+the 45 planned, but the projection passes 60, so the next issues make a power-clocked cell
+cheaper (the one ngspice runner with tests in parallel, then shorter benches, the time-step
+table and constraint searches by table entry) before any cell is added.
+
 Power-clock separation deck
 ---------------------------
 
