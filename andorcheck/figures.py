@@ -106,6 +106,18 @@ def check_figures(result):
     cell = f"{result['cell']} at {result['corner']}"
     transitions, loads = result["transitions_ns"], result["loads_ff"]
 
+    # every section present, so that a result that lost one cannot pass
+    if not result["leakage"]:
+        raise FigureError(f"{cell}: no leakage state")
+    missing = [pin for pin in result["inputs"] if pin not in (result.get("capacitance_ff") or {})]
+    if missing:
+        raise FigureError(f"{cell}: no capacitance of {', '.join(missing)}")
+    if result["inputs"] and not result["arcs"]:
+        raise FigureError(f"{cell}: inputs but no arc")
+    if "clocked" in result and len(result.get("constraints") or {}) != 4:
+        raise FigureError(f"{cell}: constraints {sorted(result.get('constraints') or {})}, "
+                          "not setup and hold of both edges")
+
     # leakage and capacitance
     for entry in result["leakage"]:
         check_figure("leakage", entry["watt"],

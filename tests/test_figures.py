@@ -28,6 +28,8 @@ def clocked_result():
                            "outputs": ["X", "X_N"]},
                   leakage=[{"clock": clock, "item": item, "watt": 1e-12}
                            for clock in (0, 1) for item in (0, 1)],
+                  capacitance_ff={pin: {"rise": 6.0, "fall": 5.0}
+                                  for pin in ("A", "A_N", "PC", "PCN")},
                   constraint_clock_ns=[4.0, 16.0], constraint_data_ns=[1.0, 4.0],
                   constraints={name: [[1.0, 2.0], [-1.0, -2.0]]
                                for name in ("setup_rise", "setup_fall", "hold_rise",
@@ -75,6 +77,50 @@ def test_figure_not_a_number(value):
 def test_results_inside():
     figures.check_figures(static_result())
     figures.check_figures(clocked_result())
+
+
+# a result that lost a section fails
+
+def _without_leakage(result):
+    result["leakage"] = []
+
+
+def _without_capacitance(result):
+    del result["capacitance_ff"]
+
+
+def _without_one_capacitance(result):
+    del result["capacitance_ff"]["A"]
+
+
+def _without_arcs(result):
+    result["arcs"] = []
+
+
+def _without_constraint(result):
+    del result["constraints"]["hold_fall"]
+
+
+@pytest.mark.parametrize("make, cut, message", [
+    (static_result, _without_leakage, "no leakage state"),
+    (static_result, _without_capacitance, "no capacitance of A"),
+    (clocked_result, _without_one_capacitance, "no capacitance of A"),
+    (static_result, _without_arcs, "inputs but no arc"),
+    (clocked_result, _without_arcs, "inputs but no arc"),
+    (clocked_result, _without_constraint, "not setup and hold of both edges"),
+])
+def test_missing_section_fails(make, cut, message):
+    result = make()
+    cut(result)
+    with pytest.raises(FigureError, match=message):
+        figures.check_figures(result)
+
+
+def test_cell_without_inputs_needs_no_arc():
+    result = static_result()
+    result.update(cell="hv_tap", inputs=[], functions={}, arcs=[], capacitance_ff={},
+                  leakage=[{"state": {}, "watt": 0.0}])
+    figures.check_figures(result)
 
 
 # a figure outside names the cell, the arc and the grid point
