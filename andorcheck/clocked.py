@@ -24,9 +24,11 @@ CONSTRAINT_DATA_NS = (1.0, 4.0)
 SEARCH_RESOLUTION_NS = 0.1
 # load on both outputs in the constraint trials. Setup grows with the load and hold as the load
 # shrinks (at tt and 4 ns, setup 0.94 to 1.20 ns and hold -0.37 to -0.76 ns from 1 to 40 fF), so
-# hold is taken at the least load of the index. Setup keeps the pipeline's 20 fF, because at ss
-# and 4 ns the stage leaves 40 fF above 10% of VDD at the trough
+# hold is taken at the least load of the index and setup at the max_capacitance of X and X_N.
+# That is the pipeline's 20 fF, because at ss and 4 ns the stage leaves 40 fF above 10% of VDD
+# at the trough
 CONSTRAINT_LOAD_FF = {"setup": 20.0, "hold": 1.0}
+MAX_CAPACITANCE_FF = CONSTRAINT_LOAD_FF["setup"]
 
 # items of the arc runs. Item 0 starts from power-up and is not measured, and each output then
 # rises once after a flip and once after a repeat
@@ -411,6 +413,7 @@ class ClockedCharacteriser:
                   "clocked": {"clock": stage.clock, "gate": stage.gate,
                               "data": list(stage.data), "outputs": list(stage.outputs)},
                   "area_um2": round(char.lef_area(lef, cell), 6),
+                  "max_capacitance_ff": MAX_CAPACITANCE_FF,
                   "inputs": list(stage.data) + [stage.clock, stage.gate],
                   "transitions_ns": list(self.transitions), "loads_ff": list(self.loads),
                   "data_transition_ns": DATA_TRANSITION_NS,

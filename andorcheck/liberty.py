@@ -172,6 +172,12 @@ def clocked_cell_text(result):
         if key not in constraints:
             raise LibertyError(f"{name} has no {key} table")
     clock_index, data_index = result["constraint_clock_ns"], result["constraint_data_ns"]
+    # the setup tables carry no load index and hold up to the load at which they were found
+    max_load = result.get("max_capacitance_ff")
+    if (isinstance(max_load, bool) or not isinstance(max_load, (int, float))
+            or not loads[0] <= max_load <= loads[-1]):
+        raise LibertyError(f"{name}: max_capacitance_ff {max_load!r} is not a load from "
+                           f"{number(loads[0])} to {number(loads[-1])} fF")
     mean = sum(entry["watt"] for entry in leakage) / len(leakage)
     lines = [f"  cell ({name}) {{", f"    area : {number(result['area_um2'])};",
              f"    cell_leakage_power : {number(mean * 1e12)};"]
@@ -215,7 +221,7 @@ def clocked_cell_text(result):
         arc = arcs[0]
         lines += [f"    pin ({output}) {{", "      direction : output;",
                   f'      function : "{clock} & {state}";',
-                  f"      max_capacitance : {number(loads[-1] * 1e-3)};",
+                  f"      max_capacitance : {number(max_load * 1e-3)};",
                   "      timing () {", f'        related_pin : "{clock}";',
                   f"        timing_sense : {arc['sense']};",
                   "        timing_type : combinational;"]

@@ -692,6 +692,10 @@ that ``signoff extract`` writes, with the folders, threads and seed of the stati
        index covers T from about 10 ns to 150 ns
    * - load index
      - 1, 5, 10, 20 and 40 fF, on X and on X_N
+   * - max_capacitance
+     - 20 fF on X and on X_N. The setup tables have no load index, so a timer applies them to
+       every load up to this value, and setup is found with it. A greater load needs a longer
+       setup, and at ss and 4 ns the stage leaves 40 fF above 10% of VDD at the trough
    * - input pair
      - complementary, 1 ns transition, items 0 1 1 0 0 1 0. Every point runs twice, with each
        item arriving at the middle of the fall before it, as in a pipeline, and with each item
@@ -717,10 +721,8 @@ that ``signoff extract`` writes, with the folders, threads and seed of the stati
        ``cell_leakage_power`` is the mean of the four states
    * - setup and hold
      - 2 by 2, PC at 4 and 16 ns, the pair at 1 and 4 ns. Setup grows with the load and hold as
-       the load shrinks, so setup is found with 20 fF, the pipeline's load, on both outputs and
-       hold with 1 fF, the least of the index. 40 fF would give a larger setup, but at ss and
-       4 ns the stage leaves 40 fF above 10% of VDD at the trough. Setup brings
-       the new item before PC's 50% rise. Hold brings the old item at the middle of the top
+       the load shrinks, so setup is found with the max_capacitance on both outputs and hold
+       with 1 fF, the least of the index. Setup brings the new item before PC's 50% rise. Hold brings the old item at the middle of the top
        before and takes it away after PC's 50% rise. A trial works when every cycle shows its
        item above 90% of VDD at the middle of the top, the other output below 10%, and both
        outputs below 10% at the trough. Bisection runs between an offset of one ramp, which
@@ -762,6 +764,9 @@ review, row J).
    * - setup and hold of a rising A at 16 ns and 1 ns (ns)
      - 2.71, -1.22
      - 3.59, -1.07
+   * - max_capacitance of X and X_N (fF)
+     - 20, 20
+     - 20, 20
    * - capacitance of PC, PCN (fF)
      - 40.5, 20.7
      - 39.6, 20.0
@@ -788,7 +793,10 @@ and 1 fF lost the flip of its fifth item.
 there, measured by ngspice's own ``meas`` statements, agrees with the delays and internal
 energies of both outputs at 8 ns and 20 fF within 2% or 5 ps, and with the capacitances of PC
 and A at 4 ns and 1 fF within 2%. The rising setup and hold at 4 ns and 1 ns work in that deck
-and fail 0.2 ns shorter. The pipeline bench's own search
+and fail 0.2 ns shorter. ``tests/test_setup_load.py`` runs every entry of the setup tables at
+both corners with a flip on every cycle, each new item at the tabulated setup before PC's 50%
+rise, once with 1 fF and once with the max_capacitance on both outputs, and the stage must take
+every item. The pipeline bench's own search
 (``andorcheck.stagebench``) at tt and T = 20 ns is compared with the characteriser's at a
 transition of 0.41 T for the clock and the pair, after moving the bench's figures from the
 start of PC's rise to its 50% point. They agree within T/10. The bench's input returns to 0 V

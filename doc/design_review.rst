@@ -20,6 +20,7 @@ Rows J to V come from a review of the models and the characterisation of ierl_hv
 It made 36 ngspice runs on the extracted cell, and OpenSTA and iverilog runs on the views.
 Rows W to Y come from a review of the clears MN13 and MN14 of ierl_hv_buf, given only the specification and a description of the change, which made 179 ngspice runs on the extracted cell at the five corners and at other supplies and temperatures.
 Row Z comes from the ``signoff run`` of the same change.
+Row AA comes from runs of the characteriser's setup trial with the Liberty's max_capacitance on both outputs.
 The last column gives the check that covers a row today or, where nothing is built, the planned check with its key in the pending list.
 
 .. list-table::
@@ -388,3 +389,8 @@ The last column gives the check that covers a row today or, where nothing is bui
      - serious
      - Hold is characterised at 1 fF, the least load of the index. Setup grows with the load and stays at 20 fF, the pipeline's load, because at ss and 4 ns the stage cannot bring 40 fF back under 10% of VDD.
      - ``signoff`` arcs, and the hold case of ``tests/test_clocked_crosscheck.py``.
+   * - AA
+     - Setup tables found with 20 fF carried a max_capacitance of 40 fF, and with 40 fF the tabulated setup lost items at every entry of both corners.
+     - serious
+     - The max_capacitance of X and X_N is the setup load, 20 fF.
+     - ``tests/test_setup_load.py``, at both corners.

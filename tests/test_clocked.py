@@ -562,7 +562,7 @@ def clocked_result(**changes):
         "cell": "ierl_hv_buf", "corner": CORNER.name, "vdd": CORNER.vdd, "temp": CORNER.temp,
         "clocked": {"clock": "PC", "gate": "PCN", "data": ["A", "A_N"],
                     "outputs": ["X", "X_N"]},
-        "area_um2": 20.16, "inputs": ["A", "A_N", "PC", "PCN"],
+        "area_um2": 20.16, "max_capacitance_ff": 20.0, "inputs": ["A", "A_N", "PC", "PCN"],
         "transitions_ns": list(TRANSITIONS), "loads_ff": list(LOADS),
         "data_transition_ns": 1.0, "constraint_clock_ns": [4.0, 16.0],
         "constraint_data_ns": [1.0, 4.0],
@@ -768,6 +768,41 @@ def test_clocked_result_incomplete():
         liberty.clocked_cell_text(clocked_result(leakage=[]))
     with pytest.raises(LibertyError):
         liberty.cell_text(clocked_result(constraints={}))
+
+
+# max_capacitance of the outputs
+
+def test_clocked_max_capacitance_from_result():
+    cell = library(clocked_result()).one("cell", "ierl_hv_buf")
+    for pin in ("X", "X_N"):
+        assert cell.one("pin", pin).number("max_capacitance") == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("load", [LOADS[0], LOADS[-1]])
+def test_clocked_max_capacitance_at_index_ends(load):
+    cell = library(clocked_result(max_capacitance_ff=load)).one("cell", "ierl_hv_buf")
+    assert cell.one("pin", "X").number("max_capacitance") == pytest.approx(load * 1e-3)
+
+
+@pytest.mark.parametrize("load", [LOADS[0] - 0.01, LOADS[-1] + 0.01, None, "20fF", True,
+                                  float("nan"), 0.0])
+def test_clocked_max_capacitance_refused(load):
+    with pytest.raises(LibertyError, match=r"ierl_hv_buf: max_capacitance_ff .* is not a load "
+                                           r"from 1 to 40 fF"):
+        liberty.clocked_cell_text(clocked_result(max_capacitance_ff=load))
+
+
+def test_clocked_max_capacitance_missing():
+    result = clocked_result()
+    del result["max_capacitance_ff"]
+    with pytest.raises(LibertyError, match="max_capacitance_ff None"):
+        liberty.clocked_cell_text(result)
+
+
+def test_setup_load_is_max_capacitance():
+    """the setup tables have no load index, so they are found at the greatest load allowed"""
+    assert clocked.MAX_CAPACITANCE_FF == clocked.CONSTRAINT_LOAD_FF["setup"]
+    assert clocked.MAX_CAPACITANCE_FF in char.LOADS_FF
 
 
 # clocked verilog

@@ -84,6 +84,8 @@ def clocked_figures(path):
             "{:.2f}, {:.2f}".format(*constraint("setup")),
         "hold of a rising and a falling A at 4 ns and 1 ns (ns)":
             "{:.2f}, {:.2f}".format(*constraint("hold")),
+        "max_capacitance of X and X_N (fF)": "{:.0f}, {:.0f}".format(
+            *(group.one("pin", name).number("max_capacitance") * 1e3 for name in ("X", "X_N"))),
         "capacitance of PC, PCN (fF)": "{:.1f}, {:.1f}".format(
             pin["PC"].number("capacitance") * 1e3, pin["PCN"].number("capacitance") * 1e3),
         "capacitance of A, rise and fall (fF)": "{:.2f}, {:.2f}".format(
