@@ -782,8 +782,9 @@ review, row J).
 
 The fall is slower than the rise because in the early runs the next item of the other value
 stands at the input through the whole fall. The figures are those of ``make characterise`` on
-the cell of commit 8a7c049, committed in c8a9ee2, and ``tests/test_docs.py`` holds this table to
-the Liberty files. The clears made the stage faster: on the cell without them, at commit
+the cell of commit 8a7c049, committed in c8a9ee2, and the max_capacitance is that of the run at
+commit 0e9dafe, which left every table unchanged. ``tests/test_docs.py`` holds this table to the
+Liberty files. The clears made the stage faster: on the cell without them, at commit
 74c55d6, the rise and fall of X at tt were 0.909 and 2.288 ns. Every point of both corners now
 takes the early item as well, which the latch lets arrive at any time while PCN is low, and
 ``tests/test_clocked_crosscheck.py`` requires it. Without the clears the early run at tt, 60 ns
