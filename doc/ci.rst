@@ -247,6 +247,68 @@ the 45 planned, but the projection passes 60, so the next issues make a power-cl
 cheaper (the one ngspice runner with tests in parallel, then shorter benches, the time-step
 table and constraint searches by table entry) before any cell is added.
 
+Setup at max_capacitance
+------------------------
+
+The clean-clone ``.ci/run`` of commit 03f7d96, in which the max_capacitance of ierl_hv_buf
+became its setup load and ``tests/test_setup_load.py`` was added, took 1930 s held to two cores
+by ``taskset -c 0,1`` with an empty HOME (2 s install, 1928 s ``make test``), and ended in
+SIGNOFF OPEN with routed, logic and arcs open on their pending rows. A second clean-clone
+``.ci/run`` of the same commit used cores 2 to 7 for the first 1292 s of it and was green too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part of ``make test``
+     - 2 cores
+     - tool runs
+   * - characterise, tt_3p30V_25C
+     - 348 s
+     - 251 ngspice runs, 222 of them for ierl_hv_buf
+   * - characterise, ss_3p00V_125C
+     - 311 s
+     - 251 ngspice runs
+   * - pytest (1200 tests and 1 known miss)
+     - 861 s
+     - the 16 trials of ``tests/test_setup_load.py`` among them
+   * - ``signoff run``, spec, arcs, abutment, logic and drc checks
+     - 266 s, 86 s, 48 s, 40 s and 18 s as printed
+     - inside ``signoff``, not counted
+
+``tests/test_setup_load.py`` run alone afterwards on the same clone and cores, with ``JOBS=2``,
+took 20 s of wall time and 39 core-seconds for its 16 ngspice runs.
+
+.. list-table:: Core-seconds of ierl_hv_buf, commit 03f7d96, 2 cores
+   :header-rows: 1
+
+   * - part
+     - core-seconds
+     - runs
+   * - characterisation at both corners, the spans of its run folders
+     - 1,204
+     - 444 ngspice runs
+   * - its tests, as at commit 177186a with the new test added
+     - about 1,130
+     - not counted
+   * - spec benches, from the first to the last file of each run folder (pipeline 169, flip
+       75, setup and hold search 268, hv_inv chain 14)
+     - about 526
+     - 24 run folders
+   * - ``signoff``'s arcs and logic runs of the cell, as at commit 177186a
+     - about 110
+     - not counted
+   * - total
+     - about 2,970
+     -
+
+The spec benches ran after the second run had ended, which the 695 core-seconds at commit
+177186a did not, so the fall from that figure is the load of the machine and not a change of
+the benches. The change itself adds 39 core-seconds. At about 2,970 core-seconds a cell the
+projection of the specification's library is 530 s + 6 × 1,485 s + 360 s, about 163 minutes on 2
+cores, and at the planned 600 core-seconds a cell 45 minutes. The measured run stays at 32
+minutes, under the 45 planned, and the projection still passes 60, so the cost issues come
+before any cell is added.
+
 Power-clock separation deck
 ---------------------------
 
