@@ -695,7 +695,9 @@ that ``signoff extract`` writes, with the folders, threads and seed of the stati
    * - max_capacitance
      - 20 fF on X and on X_N. The setup tables have no load index, so a timer applies them to
        every load up to this value, and setup is found with it. A greater load needs a longer
-       setup, and at ss and 4 ns the stage leaves 40 fF above 10% of VDD at the trough
+       setup (with 40 fF, ``tests/test_setup_load.py`` at commit 75c6db5 lost items at every
+       entry of both corners), and at ss and 4 ns the stage leaves 40 fF above 10% of VDD at
+       the trough
    * - input pair
      - complementary, 1 ns transition, items 0 1 1 0 0 1 0. Every point runs twice, with each
        item arriving at the middle of the fall before it, as in a pipeline, and with each item
@@ -722,8 +724,9 @@ that ``signoff extract`` writes, with the folders, threads and seed of the stati
    * - setup and hold
      - 2 by 2, PC at 4 and 16 ns, the pair at 1 and 4 ns. Setup grows with the load and hold as
        the load shrinks, so setup is found with the max_capacitance on both outputs and hold
-       with 1 fF, the least of the index. Setup brings the new item before PC's 50% rise. Hold brings the old item at the middle of the top
-       before and takes it away after PC's 50% rise. A trial works when every cycle shows its
+       with 1 fF, the least of the index. Setup brings the new item before PC's 50% rise. Hold
+       brings the old item at the middle of the top before and takes it away after PC's 50%
+       rise. A trial works when every cycle shows its
        item above 90% of VDD at the middle of the top, the other output below 10%, and both
        outputs below 10% at the trough. Bisection runs between an offset of one ramp, which
        must work, and one of minus one ramp for setup or minus half a ramp for hold, which must

@@ -302,9 +302,10 @@ took 20 s of wall time and 39 core-seconds for its 16 ngspice runs.
      -
 
 The spec benches ran after the second run had ended, which the 695 core-seconds at commit
-177186a did not, so the fall from that figure is the load of the machine and not a change of
-the benches. The change itself adds 39 core-seconds. At about 2,970 core-seconds a cell the
-projection of the specification's library is 530 s + 6 × 1,485 s + 360 s, about 163 minutes on 2
+177186a did not. The benches are unchanged since then, so the fall from that figure is taken to
+come from the load of the machine, and no run was made to separate the two. The change itself adds 39 core-seconds. With the 530 s of the rest of the run
+measured at commit 177186a and about 2,970 core-seconds a cell, the projection of the
+specification's library is 530 s + 6 × 1,485 s + 360 s, about 163 minutes on 2
 cores, and at the planned 600 core-seconds a cell 45 minutes. The measured run stays at 32
 minutes, under the 45 planned, and the projection still passes 60, so the cost issues come
 before any cell is added.

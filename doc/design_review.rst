@@ -20,7 +20,7 @@ Rows J to V come from a review of the models and the characterisation of ierl_hv
 It made 36 ngspice runs on the extracted cell, and OpenSTA and iverilog runs on the views.
 Rows W to Y come from a review of the clears MN13 and MN14 of ierl_hv_buf, given only the specification and a description of the change, which made 179 ngspice runs on the extracted cell at the five corners and at other supplies and temperatures.
 Row Z comes from the ``signoff run`` of the same change.
-Row AA comes from runs of the characteriser's setup trial with the Liberty's max_capacitance on both outputs.
+Row AA comes from ``tests/test_setup_load.py`` at commit 75c6db5, which runs the characteriser's setup trial with the Liberty's max_capacitance on both outputs.
 The last column gives the check that covers a row today or, where nothing is built, the planned check with its key in the pending list.
 
 .. list-table::
