@@ -347,6 +347,12 @@ judges the waveform.
        the voltage of its own clock
      - stretch
 
+The rows are stated for clock sources of at most 200 ohm in series with each clock net of two
+stages, and at ss and T = 5 ns a source of 1 kohm fails the residual row. The run behind this is
+the bench with a resistor between each source and its net and the input pair still taken from
+the source, on the cell of commit 5737910 at tt and ss and T = 5, 20 and 50 ns: the highest
+residual is 6.28% at 200 ohm and 14.40% at 1 kohm, both at ss and 5 ns, with no wrong output.
+
 The post-processing checks itself against ngspice's own measures in the same run and fails the
 run when they disagree: the residual of X_N of stage 4 at 17T within 2 mV, the delay of item 1
 within 2 ps, and the energy from PC and the energy of stage 1 to VSS within 1%.

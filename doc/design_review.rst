@@ -304,7 +304,8 @@ The last column gives the check that covers a row today or, where nothing is bui
        No limit on the skew between PC and PCN is stated.
      - serious
      - None yet. The skew window is to be found by simulation and stated (plan:model/ierl_clock_skew).
-       The case was found on the cell without MN13 and MN14 and has not been run again with them.
+       The case was found on the cell without MN13 and MN14.
+       With them the cell still loses items when PCN leads or lags PC by 2% of the period (200 ps) at ss and T = 5 ns with 20 fF: the pipeline bench with the phase of PCN moved by 7.2 degrees, on the cell of commit 5737910, gives 16 wrong outputs with PCN leading and 3 with it lagging, and every output right at tt and at T = 20 and 50 ns.
      - Not covered yet.
    * - L
      - One delay table serves both the slowest and the fastest path.
