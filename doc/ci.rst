@@ -310,6 +310,70 @@ cores, and at the planned 600 core-seconds a cell 45 minutes. The measured run s
 minutes, under the 45 planned, and the projection still passes 60, so the cost issues come
 before any cell is added.
 
+A run alone on the machine
+--------------------------
+
+Commit da7bbc7 changed documents only (the clock source of the Pipeline bench and the skew row
+of ierl_hv_buf), so its sources are those of commit 03f7d96. Its clean-clone ``.ci/run`` took
+928 s held to two cores by ``taskset -c 0,1`` with an empty HOME (1 s install), with no other
+run of the project on the machine, and ended in SIGNOFF OPEN with routed, logic and arcs open
+on their pending rows. The 1930 s of 03f7d96 above shared the machine with a second run for
+1292 s of it, so that load, not the sources, makes the difference. The runs of 3d2aca0 and
+957c052 above also shared the machine, and their times are high by an amount that was not
+measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part of ``make test``
+     - 2 cores
+     - tool runs
+   * - build, row check, decks, extraction and characterise at both corners, to the time of
+       the Liberty files
+     - 254 s
+     - 502 ngspice runs, 444 of them for ierl_hv_buf
+   * - pytest (1200 tests and 1 known miss)
+     - 437 s
+     - not counted
+   * - ``signoff run``, spec, arcs, abutment, drc and logic checks
+     - 168 s, 46 s, 22 s, 16 s and 14 s as printed
+     - inside ``signoff``, not counted
+
+The tests of ierl_hv_buf were timed apart afterwards by ``pytest --durations=0`` on the same
+clone and cores with ``JOBS=2``, 377 s for the whole of pytest. The files of the cell
+(``test_clocked_crosscheck``, ``test_clocked_chain``, ``test_corners``, ``test_setup_load``,
+``test_clears``, ``test_ierl``, ``test_pipeline``, ``test_power_clock``, ``test_sweep`` and
+``test_window``) took 359 s of it.
+
+.. list-table:: Core-seconds of ierl_hv_buf, commit da7bbc7, 2 cores, alone on the machine
+   :header-rows: 1
+
+   * - part
+     - core-seconds
+     - runs
+   * - characterisation at both corners, the spans of its run folders
+     - 462
+     - 444 ngspice runs
+   * - its tests, 359 s of wall time on 2 cores
+     - at most 718
+     - not counted
+   * - spec benches, from the first to the last file of each run folder (pipeline 80, flip
+       47, setup and hold search 188, hv_inv chain 13)
+     - 328
+     - 24 run folders
+   * - ``signoff``'s arcs and logic checks, 60 s printed for all cells
+     - at most 120
+     - not counted
+   * - total
+     - at most 1,628
+     -
+
+The rest of the run, 928 s less the wall time of the cell (231 s, 359 s, 168 s and 60 s), is
+about 110 s. With that and at most 1,628 core-seconds a cell, the projection of the
+specification's library is 110 s + 6 × 814 s + 360 s, about 89 minutes on 2 cores, against 163
+minutes from the loaded run of 03f7d96. It still passes 60, so the cost issues come before any
+cell is added.
+
 Power-clock separation deck
 ---------------------------
 
