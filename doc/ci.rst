@@ -371,8 +371,11 @@ clone and cores with ``JOBS=2``, 377 s for the whole of pytest. The files of the
 The rest of the run, 928 s less the wall time of the cell (231 s, 359 s, 168 s and 60 s), is
 about 110 s. With that and at most 1,628 core-seconds a cell, the projection of the
 specification's library is 110 s + 6 × 814 s + 360 s, about 89 minutes on 2 cores, against 163
-minutes from the loaded run of 03f7d96. It still passes 60, so the cost issues come before any
-cell is added.
+minutes from the loaded run of 03f7d96. At the architecture's 600 core-seconds a cell it would
+be 110 s + 6 × 300 s + 360 s, about 38 minutes, and ierl_hv_buf takes up to 2.7 times that. The
+measured run, 15 minutes, is under the 45 planned, but the projection passes both 45 and 60, so
+the cost issues come before any cell is added. Commit b6f0997, which added this section,
+changed this file alone.
 
 Power-clock separation deck
 ---------------------------
